@@ -1,0 +1,66 @@
+// natwakeflash output logic
+
+module nwf_logic #(
+    parameter int WAKE_CYCLES = 12
+) (
+    input  logic        clk,
+    input  logic        pd,
+    input  logic [31:1] therm,
+    output logic [4:0]  dout,
+    output logic        valid
+);
+
+    logic [1:0]  reset_sync;
+    logic        reset;
+    logic [31:1] captured;
+    logic [31:1] corrected;
+    logic [4:0]  code;
+    logic [4:0]  wake_count;
+
+    // release reset two clocks after pd falls; pd asserts it at once
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) reset_sync <= 2'b11;
+        else    reset_sync <= {reset_sync[0], 1'b0};
+    end
+    assign reset = reset_sync[1];
+
+    // capture the comparators mid-cycle, while the SR latches hold
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset) captured <= '0;
+        else       captured <= therm;
+    end
+
+    // remove single bubbles by a majority of three neighbours
+    always_comb begin
+        for (int k = 1; k <= 31; k++) begin
+            logic below, above;
+            below = (k == 1)  ? 1'b1 : captured[k - 1];
+            above = (k == 31) ? 1'b0 : captured[k + 1];
+            corrected[k] = (below & captured[k]) | (captured[k] & above) | (below & above);
+        end
+    end
+
+    // encode the top of the thermometer as offset binary
+    always_comb begin
+        code = '0;
+        for (int k = 1; k <= 31; k++) begin
+            logic edge_here;
+            edge_here = corrected[k] & ((k == 31) ? 1'b1 : ~corrected[k + 1]);
+            if (edge_here) code = code | 5'(k);
+        end
+    end
+
+    // register the code and count clocks since the wake
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            dout       <= '0;
+            wake_count <= '0;
+            valid      <= 1'b0;
+        end else begin
+            dout <= code;
+            if (wake_count != 5'(WAKE_CYCLES)) wake_count <= wake_count + 5'd1;
+            valid <= (wake_count == 5'(WAKE_CYCLES));
+        end
+    end
+
+endmodule

@@ -1,0 +1,239 @@
+"""Tests of the measurements"""
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import density, ramp, records, spectrum, trim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sine(length, signal_bin, amplitude=1.0, phase=0.3):
+    index = np.arange(length)
+    return amplitude * np.sin(2 * np.pi * signal_bin * index / length + phase)
+
+
+def quantiser(span):
+    thresholds = np.array([(k - 16) * span / 30 for k in range(1, 32)])
+    return lambda levels: np.array([int(np.sum(thresholds < level)) for level in np.atleast_1d(levels)])
+
+
+class Spectrum(unittest.TestCase):
+
+    def test_sndr_of_two_tones(self):
+        print("spectrum: a tone 30 dB below the signal gives SNDR 30 dB", flush=True)
+        record = sine(64, 31) + sine(64, 7, amplitude=10 ** (-30 / 20), phase=1.1)
+        result = spectrum.analyse(record, 31, length=64)
+        self.assertAlmostEqual(result["sndr_db"], 30.0, places=6)
+
+    def test_sndr_of_a_tone_at_nyquist_bin_edge(self):
+        print("spectrum: noise power counts once however it is split", flush=True)
+        rng = np.random.default_rng(3)
+        noise = rng.standard_normal(4096) * 0.01
+        record = sine(4096, 2039) + noise
+        expected = 10 * np.log10(0.5 / np.var(noise))
+        self.assertAlmostEqual(spectrum.analyse(record, 2039)["sndr_db"], expected, delta=0.1)
+
+    def test_thd_folds_harmonics(self):
+        print("spectrum: third harmonic of bin 61 of 128 folds to bin 55", flush=True)
+        record = sine(128, 61) + sine(128, 183, amplitude=0.01)
+        result = spectrum.analyse(record, 61, length=128)
+        self.assertIn(55, result["harmonic_bins"])
+        self.assertAlmostEqual(result["thd_dbc"], -40.0, places=6)
+
+    def test_thd_ignores_a_tone_off_the_harmonics(self):
+        print("spectrum: a spur off the harmonic bins is noise, not distortion", flush=True)
+        record = sine(128, 61) + sine(128, 20, amplitude=0.01)
+        result = spectrum.analyse(record, 61, length=128)
+        self.assertLess(result["thd_dbc"], -200)
+        self.assertAlmostEqual(result["sndr_db"], 40.0, places=6)
+
+    def test_truncated_record_fails(self):
+        print("spectrum: a record one sample short fails", flush=True)
+        with self.assertRaises(ValueError):
+            spectrum.analyse(sine(64, 31)[:-1], 31, length=64)
+
+    def test_missing_and_garbled_records_fail(self):
+        print("spectrum: missing, non-numeric and signal-free records fail", flush=True)
+        with self.assertRaises(ValueError):
+            spectrum.analyse(None, 31)
+        record = sine(64, 31)
+        record[5] = np.nan
+        with self.assertRaises(ValueError):
+            spectrum.analyse(record, 31)
+        with self.assertRaises(ValueError):
+            spectrum.analyse(np.zeros(64), 31)
+        with self.assertRaises(ValueError):
+            spectrum.analyse(sine(64, 31), 40)
+
+
+class Ramp(unittest.TestCase):
+
+    def setUp(self):
+        self.levels = np.arange(-16.5, 16.5 + 1e-9, 0.25)
+        self.codes = quantiser(30)(self.levels)
+
+    def test_ideal_ramp(self):
+        print("ramp: an ideal quantiser misses nothing and has T_k at k - 16", flush=True)
+        self.assertEqual(ramp.missing_codes(self.levels, self.codes), [])
+        found = ramp.transitions(self.levels, self.codes)
+        for k in (1, 16, 31):
+            self.assertLessEqual(abs(found[k] - (k - 16)), 0.125 + 1e-9)
+        self.assertEqual(ramp.reversals(self.levels, self.codes), 0)
+
+    def test_swapped_code(self):
+        print("ramp: codes 10 and 11 swapped give one reversal and T11 below T10's neighbour", flush=True)
+        codes = self.codes.copy()
+        tens, elevens = codes == 10, codes == 11
+        codes[tens], codes[elevens] = 11, 10
+        self.assertEqual(ramp.reversals(self.levels, codes), 1)
+        found = ramp.transitions(self.levels, codes)
+        self.assertAlmostEqual(found[11] - found[10], 0.0)
+        self.assertAlmostEqual(found[12] - found[11], 2.0)
+        self.assertEqual(ramp.missing_codes(self.levels, codes), [])
+
+    def test_missing_code(self):
+        print("ramp: a code stepped over is reported missing", flush=True)
+        codes = self.codes.copy()
+        codes[codes == 20] = 21
+        self.assertEqual(ramp.missing_codes(self.levels, codes), [20])
+
+    def test_largest_difference_both_orders(self):
+        print("ramp: the largest transition difference does not depend on the order", flush=True)
+        first = {1: 0.0, 2: 1.0, 3: 2.0}
+        second = {1: 0.1, 2: 1.4, 3: 2.2}
+        self.assertAlmostEqual(ramp.largest_difference(first, second)[0], 0.4)
+        self.assertAlmostEqual(ramp.largest_difference(second, first)[0], 0.4)
+        second_reordered = {3: 2.6, 2: 1.1, 1: 0.0}
+        self.assertEqual(ramp.largest_difference(first, second_reordered), (ramp.largest_difference(second_reordered, first)[0], 3))
+
+    def test_garbled_ramp_fails(self):
+        print("ramp: mismatched, falling, fractional or missing ramps fail", flush=True)
+        with self.assertRaises(ValueError):
+            ramp.missing_codes(self.levels[:-1], self.codes)
+        with self.assertRaises(ValueError):
+            ramp.missing_codes(self.levels[::-1], self.codes)
+        codes = self.codes.astype(float)
+        codes[3] = 2.5
+        with self.assertRaises(ValueError):
+            ramp.transitions(self.levels, codes)
+        with self.assertRaises(ValueError):
+            ramp.transitions(None, self.codes)
+
+
+class Density(unittest.TestCase):
+
+    def sine_codes(self, thresholds):
+        levels = 16.4 * np.sin(2 * np.pi * 1021 * np.arange(65536) / 65536 + 0.1)
+        return np.searchsorted(np.sort(thresholds), levels)
+
+    def test_ideal_sine(self):
+        print("density: an ideal quantiser has DNL below 0.05 LSB", flush=True)
+        thresholds = np.arange(1, 32) - 16.0
+        result = density.linearity(self.sine_codes(thresholds))
+        self.assertLess(np.max(np.abs(result["dnl"])), 0.05)
+
+    def test_wide_code_sign(self):
+        print("density: T11 moved 0.4 LSB up widens code 10 and narrows code 11", flush=True)
+        thresholds = np.arange(1, 32) - 16.0
+        thresholds[10] += 0.4
+        dnl = density.linearity(self.sine_codes(thresholds))["dnl"]
+        self.assertAlmostEqual(dnl[10 - 1], 0.4, delta=0.06)
+        self.assertAlmostEqual(dnl[11 - 1], -0.4, delta=0.06)
+
+    def test_garbled_codes_fail(self):
+        print("density: out-of-range, empty and clipped-free records fail", flush=True)
+        with self.assertRaises(ValueError):
+            density.histogram([0, 5, 32])
+        with self.assertRaises(ValueError):
+            density.histogram([])
+        with self.assertRaises(ValueError):
+            density.linearity(np.full(100, 12))
+
+
+class Trim(unittest.TestCase):
+
+    @staticmethod
+    def converter(span_at_code_8):
+        return lambda code, levels: quantiser(span_at_code_8 + (code - 8) * trim.STEP_LSB)(levels)
+
+    def test_one_step(self):
+        print("trim: T31 at 15.3 LSB at code 8 moves the code to 7", flush=True)
+        code, history = trim.trim(self.converter(30.6), log=lambda line: None)
+        self.assertEqual(code, 7)
+        self.assertEqual(history[0][0], trim.WIDEST)
+
+    def test_nominal(self):
+        print("trim: a nominal span keeps code 8", flush=True)
+        code, _ = trim.trim(self.converter(30.0), log=lambda line: None)
+        self.assertEqual(code, 8)
+
+    def test_both_ends_of_the_range(self):
+        print("trim: spans 3.5 LSB short and 4 LSB long reach codes 15 and 0", flush=True)
+        self.assertEqual(trim.trim(self.converter(26.5), log=lambda line: None)[0], 15)
+        self.assertEqual(trim.trim(self.converter(34.0), log=lambda line: None)[0], 0)
+
+    def test_locate_accuracy(self):
+        print("trim: two dithered levels locate T1 and T31 within 0.1 LSB", flush=True)
+        offsets = trim.dither(seed=1)
+        for span in np.linspace(29.0, 33.5, 46):
+            measure = quantiser(span)
+            first, last = trim.locate(measure(-15 + offsets), measure(15 + offsets))
+            self.assertLess(abs(first + span / 2), 0.1)
+            self.assertLess(abs(last - span / 2), 0.1)
+
+    def test_asymmetric_ends(self):
+        print("trim: T1 and T31 are told apart when only one end moves", flush=True)
+        thresholds = np.arange(1, 32) - 16.0
+        thresholds[-1] += 0.6
+        offsets = trim.dither(seed=2)
+        measure = lambda levels: np.array([int(np.sum(thresholds < v)) for v in levels])
+        first, last = trim.locate(measure(-15 + offsets), measure(15 + offsets))
+        self.assertLess(abs(first + 15), 0.1)
+        self.assertGreater(last, 15.3)
+
+    def test_dither_is_repeatable(self):
+        print("trim: the dither is repeatable and 0.5 LSB rms", flush=True)
+        self.assertTrue(np.array_equal(trim.dither(seed=4), trim.dither(seed=4)))
+        self.assertAlmostEqual(float(np.std(trim.dither())), 0.5, delta=0.02)
+
+    def test_short_or_garbled_levels_fail(self):
+        print("trim: too few codes, codes out of range and an unreachable span fail", flush=True)
+        with self.assertRaises(ValueError):
+            trim.locate([1] * 31, [30] * 32)
+        with self.assertRaises(ValueError):
+            trim.locate([1] * 32, [33] * 32)
+        with self.assertRaises(ValueError):
+            trim.locate([0] * 32, [31] * 32)
+
+    def test_choose_both_directions(self):
+        print("trim: a long span lowers the code and a short one raises it", flush=True)
+        self.assertEqual(trim.choose(8, 31.0), 6)
+        self.assertEqual(trim.choose(8, 29.0), 10)
+        self.assertEqual(trim.choose(1, 34.0), 0)
+        self.assertEqual(trim.choose(14, 26.0), 15)
+
+
+class Records(unittest.TestCase):
+
+    def test_cases_fail(self):
+        print("records: short rows, garbled and non-numeric values and missing files fail", flush=True)
+        for name in ("record_short_row.txt", "record_garbled.txt", "record_not_a_number.txt"):
+            with self.assertRaises(ValueError):
+                records.read_table(CASES / name, 3)
+        with self.assertRaises(FileNotFoundError):
+            records.read_table(CASES / "no_such_record.txt", 3)
+
+    def test_bits_msb_first(self):
+        print("records: bit voltages read most significant bit first", flush=True)
+        codes = records.codes_from_bits([[1.8, 0, 0, 0, 0], [0, 0, 0, 0, 1.8], [1.8, 1.8, 1.8, 1.8, 1.8]], 0.9)
+        self.assertEqual(codes.tolist(), [16, 1, 31])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
