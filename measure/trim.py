@@ -80,14 +80,15 @@ def choose(code, span, step=STEP_LSB):
 
 
 def trim(read, seed=1, step=STEP_LSB, start=WIDEST, log=print):
-    """Run the production trim; read(code, levels) returns the output code at each input level."""
+    """Run the production trim; read(code, levels) returns the output code at each input level in LSB."""
     offsets = dither(seed=seed)
     code = start
     history = []
     for attempt in range(MAX_PASSES):
-        low = read(code, -LEVEL_LSB + offsets)
-        high = read(code, LEVEL_LSB + offsets)
-        first, last = locate(low, high)
+        codes = np.asarray(read(code, np.concatenate([-LEVEL_LSB + offsets, LEVEL_LSB + offsets])))
+        if codes.shape != (2 * offsets.size,):
+            raise ValueError(f"read returned {codes.size} codes for {2 * offsets.size} levels")
+        first, last = locate(codes[:offsets.size], codes[offsets.size:])
         span = last - first
         chosen = choose(code, span, step)
         history.append((code, first, last))

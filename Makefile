@@ -1,0 +1,52 @@
+# natwakeflash
+
+PYTHON ?= python3
+CONFIG := signoff/natwakeflash.toml
+CORNER ?= tt_27C_1v80
+JOBS ?= $(shell nproc)
+
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all rtl cells tables levels sizes test typical signoff pending clean
+
+all: rtl cells tables
+
+# clock buffers of the kit that the benches put ahead of clk, copied out at build time
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+cells: build/stdcells/clkbuf_4.spice
+
+build/stdcells/clkbuf_4.spice: $(STDCELLS)
+	mkdir -p $(@D)
+	awk '/^.subckt sky130_fd_sc_hd__clkbuf_4 /,/^.ends/' $< > $@
+	test -s $@
+
+rtl: build/rtl/nwf_logic.vvp
+
+build/rtl/nwf_logic.vvp: rtl/nwf_logic_cosim.sv rtl/nwf_logic.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+tables:
+	$(PYTHON) tools/tables.py --jobs $(JOBS)
+
+levels:
+	$(PYTHON) tools/make_levels.py
+
+sizes: tables
+	for script in tools/size_*.py; do $(PYTHON) $$script || exit 1; done
+
+test: rtl cells
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+typical: rtl cells
+	signoff sim $(CONFIG) sine --corner $(CORNER)
+
+signoff: rtl cells
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+"""Whole-macro transients for the command benches"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import kit  # noqa: E402
+
+LSB = 0.7 / 32
+PERIOD = 5e-9
+FIRST_EDGE = 2.5e-9
+COMMON_MODE = 1.0
+LEAVES = ("nwf_bootstrap", "nwf_comparator", "nwf_ladder", "nwf_powerdown", "nwf_clkgen")
+LEVELS = ("nwf_array", "nwf_core", "natwakeflash")
+CLOCK_BUFFER = ROOT / "build" / "stdcells" / "clkbuf_4.spice"
+LOGIC = ROOT / "build" / "rtl" / "nwf_logic.vvp"
+INPUT_DELAY = 1.5e-9
+INPUT_EDGE = 100e-12
+READ_DELAY = 7.5e-9
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def corner():
+    """Return the corner that sign-off set, or the typical one outside it."""
+    return os.environ.get("SIGNOFF_CORNER", "tt_27C_1v80")
+
+
+def vdd():
+    """Return the corner's supply voltage."""
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return kit.corners()[corner()]["vdd"]
+
+
+def run_folder(name):
+    """Return a fresh folder for one run, under sign-off's own folder where there is one."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sim" / "macro" / corner()))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def circuit():
+    """Return the models, the leaf cells and the levels above them."""
+    if not LOGIC.exists():
+        raise FileNotFoundError(f"{LOGIC} is missing: run make rtl")
+    if "SIGNOFF_HEADER" in os.environ:
+        text = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    else:
+        text = kit.header(corner()) + kit.cells(*LEAVES)
+    if not CLOCK_BUFFER.exists():
+        raise FileNotFoundError(f"{CLOCK_BUFFER} is missing: run make cells")
+    text += CLOCK_BUFFER.read_text() + "\n"
+    for name in LEVELS:
+        text += (ROOT / "spice" / f"{name}.spice").read_text().replace("$ROOT", str(ROOT)) + "\n"
+    for name in ("sources.inc", "macro.inc"):
+        text += (ROOT / "benches" / name).read_text() + "\n"
+    return text
+
+
+def edge(cycle):
+    """Return the time of the rising clock edge that samples `cycle`."""
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def staircase(levels_lsb, start_lsb=None):
+    """Return PWL points for the two input pins, one differential level a sample, in LSB."""
+    start = levels_lsb[0] if start_lsb is None else start_lsb
+    positive, negative = [(0.0, COMMON_MODE + start * LSB / 2)], [(0.0, COMMON_MODE - start * LSB / 2)]
+    previous = start
+    for cycle, level in enumerate(levels_lsb):
+        if level == previous:
+            continue
+        change = edge(cycle - 1) + INPUT_DELAY
+        for points, sign in ((positive, 1), (negative, -1)):
+            points.append((change, COMMON_MODE + sign * previous * LSB / 2))
+            points.append((change + INPUT_EDGE, COMMON_MODE + sign * level * LSB / 2))
+        previous = level
+    return positive, negative
+
+
+def pwl(name, node, points):
+    """Return a PWL voltage source line."""
+    body = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return f"{name} {node} 0 pwl({body})\n"
+
+
+def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra=""):
+    """Run one transient of the whole macro and return the printed measures.
+
+    levels_lsb gives the differential input of each sample; reads lists the samples whose
+    output code is read one cycle later. pd_points, if given, is the PWL of the pd pin.
+    """
+    cycles = len(levels_lsb) + 2 if cycles is None else cycles
+    reads = range(len(levels_lsb)) if reads is None else reads
+    positive, negative = staircase(levels_lsb)
+    deck = "natwakeflash macro transient\n" + circuit()
+    deck += f".param trim_code={trim_code}\n"
+    deck += pwl("vinp", "inp_source", positive) + pwl("vinn", "inn_source", negative)
+    deck += pwl("vpd", "pd", pd_points) if pd_points else "vpd pd 0 0\n"
+    deck += extra
+    stop = edge(cycles) + 1e-9
+
+    # read each code in the middle of the cycle after it was registered
+    lines = [".control", "set num_threads=1", "save v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid) "
+             + " ".join(save), f"tran 5p {stop:.6g}"]
+    for cycle in reads:
+        at = edge(cycle) + READ_DELAY
+        for bit in range(5):
+            lines.append(f"meas tran c{cycle}b{bit} find v(dout{bit}) at={at:.6g}")
+        lines.append(f"meas tran c{cycle}v find v(valid) at={at:.6g}")
+    lines += [".endc", ".end", ""]
+    deck += "\n".join(lines)
+
+    folder = run_folder(name)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "failed!" in log:
+        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    measures = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line.strip())
+        if match:
+            measures[match.group(1).lower()] = float(match.group(2))
+    return measures
+
+
+def codes(measures, reads):
+    """Return the output code and valid flag of each read sample."""
+    threshold = vdd() / 2
+    found = []
+    for cycle in reads:
+        keys = [f"c{cycle}b{bit}" for bit in range(5)] + [f"c{cycle}v"]
+        missing = [key for key in keys if key not in measures]
+        if missing:
+            raise RuntimeError(f"measures missing for sample {cycle}: {missing}")
+        code = sum((measures[f"c{cycle}b{bit}"] > threshold) << bit for bit in range(5))
+        found.append((code, measures[f"c{cycle}v"] > threshold))
+    return found
