@@ -9,7 +9,7 @@ STEP_LSB = 0.5
 LEVEL_LSB = 15.0
 DITHER_LSB = 0.5
 SAMPLES = 32
-MAX_PASSES = 4
+MAX_PASSES = 5
 
 
 def dither(samples=SAMPLES, rms=DITHER_LSB, seed=1):
@@ -80,11 +80,17 @@ def choose(code, span, step=STEP_LSB):
 
 
 def trim(read, seed=1, step=STEP_LSB, start=WIDEST, log=print):
-    """Run the production trim; read(code, levels) returns the output code at each input level in LSB."""
+    """Run the production trim; read(code, levels) returns the output code at each input level in LSB.
+
+    The trim starts at the widest span, where both levels lie inside the code range, and measures
+    again at each chosen code until the choice stops changing. Steps that differ from `step` can
+    make the choice swing between codes, so a code met twice ends the search at the measured code
+    nearest 30 LSB.
+    """
     offsets = dither(seed=seed)
     code = start
     history = []
-    for attempt in range(MAX_PASSES):
+    for _ in range(MAX_PASSES):
         codes = np.asarray(read(code, np.concatenate([-LEVEL_LSB + offsets, LEVEL_LSB + offsets])))
         if codes.shape != (2 * offsets.size,):
             raise ValueError(f"read returned {codes.size} codes for {2 * offsets.size} levels")
@@ -95,5 +101,9 @@ def trim(read, seed=1, step=STEP_LSB, start=WIDEST, log=print):
         log(f"trim: code {code}, T1 {first:+.3f} LSB, T31 {last:+.3f} LSB, span error {span - 30:+.3f} LSB, next code {chosen}")
         if chosen == code:
             return code, history
+        if chosen in [entry[0] for entry in history]:
+            best = min(history, key=lambda entry: abs(entry[2] - entry[1] - 30))
+            log(f"trim: code {chosen} was measured already, keeping code {best[0]}")
+            return best[0], history
         code = chosen
     raise RuntimeError(f"the trim code did not settle in {MAX_PASSES} passes: {history}")

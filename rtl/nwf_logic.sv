@@ -1,4 +1,5 @@
 // natwakeflash output logic
+`timescale 1ps / 1ps
 
 module nwf_logic #(
     parameter int WAKE_CYCLES = 12

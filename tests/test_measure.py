@@ -178,6 +178,19 @@ class Trim(unittest.TestCase):
         self.assertEqual(trim.trim(self.converter(26.5), log=lambda line: None)[0], 15)
         self.assertEqual(trim.trim(self.converter(34.0), log=lambda line: None)[0], 0)
 
+    def test_uneven_steps(self):
+        print("trim: steps of 0.4 and 0.6 LSB still end at the code nearest 30 LSB", flush=True)
+
+        def uneven(code, levels):
+            span = 29.74 + sum(0.4 if step % 2 else 0.6 for step in range(8, code)) \
+                - sum(0.4 if step % 2 else 0.6 for step in range(code, 8))
+            return quantiser(span)(levels)
+
+        code, history = trim.trim(uneven, log=lambda line: None)
+        errors = {entry[0]: entry[2] - entry[1] - 30 for entry in history}
+        self.assertLessEqual(abs(errors[code]), 0.3)
+        self.assertEqual(code, min(errors, key=lambda key: abs(errors[key])))
+
     def test_locate_accuracy(self):
         print("trim: two dithered levels locate T1 and T31 within 0.1 LSB", flush=True)
         offsets = trim.dither(seed=1)
