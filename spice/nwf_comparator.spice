@@ -1,0 +1,69 @@
+* natwakeflash comparator slice
+
+.subckt nwf_comparator hp hn tp tn pre lat q qb vdda vssa
+
+* preamp pair A, hp against tp
+* 9.2/0.5 in two fingers: WL 4.6 um2 for 2.5 mV a pair, about 25 fF a gate
+xmia pn hp sa vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
+xmra pp tp sa vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
+
+* preamp pair B, hn against tn
+* 9.2/0.5 as pair A
+xmib pp hn sb vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
+xmrb pn tn sb vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
+
+* tail switches
+* 1/0.6: on-resistance sets about 75 uA a pair at 16/16 with no bias network
+xmta sa pre vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtb sb pre vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* loads
+* 1.41/41: 9.5 kohm for a gain of 4, WL 58 um2 keeps load mismatch near 0.6 mV
+xrlp vdda pp vssa sky130_fd_pr__res_high_po w=1.41 l=41
+xrln vdda pn vssa sky130_fd_pr__res_high_po w=1.41 l=41
+
+* StrongARM tail
+* 2/0.15: fast turn-on
+xmlt ls lat vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* StrongARM inputs
+* 4/0.3: 5 mV pair sigma, divided by the preamp gain
+xmlp xp pp ls vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmln xn pn ls vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* StrongARM cross-coupled inverters
+* 1/0.15: minimum length for regeneration speed
+xmcp setb resetb xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmcn resetb setb xn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpp setb resetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpn resetb setb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* StrongARM reset
+* 0.5/0.15: resets every node within the 2.5 ns low phase of lat
+xmrs setb lat vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmrr resetb lat vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmrp xp lat vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmrn xn lat vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* StrongARM output inverters
+* 0.5/1: equal loads on both StrongARM outputs whatever state the SR latch holds
+xmsn set setb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmsp set setb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmtn reset resetb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmtp reset resetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* SR latch, q side
+* NOR with 2/0.15 series PMOS: drives a 5 fF flip-flop input
+xmq1 qp reset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmq2 q qb qp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmq3 q reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmq4 q qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* SR latch, qb side
+* NOR as the q side
+xmb1 qbp set vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmb2 qb q qbp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmb3 qb set vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmb4 qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+.ends nwf_comparator
