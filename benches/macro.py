@@ -20,6 +20,7 @@ LOGIC = ROOT / "build" / "rtl" / "nwf_logic.vvp"
 INPUT_DELAY = 1.5e-9
 INPUT_EDGE = 100e-12
 READ_DELAY = 7.5e-9
+CAPTURE_DELAY = 2.5e-9
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -43,9 +44,9 @@ def run_folder(name):
     return folder
 
 
-def circuit():
-    """Return the models, the leaf cells and the levels above them."""
-    if not LOGIC.exists():
+def circuit(logic=True):
+    """Return the models, the leaf cells and the levels above them, with or without the logic."""
+    if logic and not LOGIC.exists():
         raise FileNotFoundError(f"{LOGIC} is missing: run make rtl")
     if "SIGNOFF_HEADER" in os.environ:
         text = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
@@ -54,10 +55,14 @@ def circuit():
     if not CLOCK_BUFFER.exists():
         raise FileNotFoundError(f"{CLOCK_BUFFER} is missing: run make cells")
     text += CLOCK_BUFFER.read_text() + "\n"
-    for name in LEVELS:
+    for name in LEVELS if logic else LEVELS[:-1]:
         text += (ROOT / "spice" / f"{name}.spice").read_text().replace("$ROOT", str(ROOT)) + "\n"
-    for name in ("sources.inc", "macro.inc"):
-        text += (ROOT / "benches" / name).read_text() + "\n"
+    text += (ROOT / "benches" / "sources.inc").read_text() + "\n"
+    if logic:
+        text += (ROOT / "benches" / "macro.inc").read_text() + "\n"
+    else:
+        therm = " ".join(f"therm{k}" for k in range(1, 32))
+        text += f"xcore vinp vinn refp refn clk pd trim0 trim1 trim2 trim3 {therm} clkl sleep vdda vssa nwf_core\n"
     return text
 
 
@@ -88,16 +93,18 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({body})\n"
 
 
-def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra=""):
+def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra="",
+              logic=True):
     """Run one transient of the whole macro and return the printed measures.
 
     levels_lsb gives the differential input of each sample; reads lists the samples whose
-    output code is read one cycle later. pd_points, if given, is the PWL of the pd pin.
+    output code is read one cycle later. pd_points, if given, is the PWL of the pd pin. Without
+    the logic, the comparators' outputs are read instead, in the same cycle at the capture edge.
     """
     cycles = len(levels_lsb) + 2 if cycles is None else cycles
     reads = range(len(levels_lsb)) if reads is None else reads
     positive, negative = staircase(levels_lsb)
-    deck = "natwakeflash macro transient\n" + circuit()
+    deck = "natwakeflash macro transient\n" + circuit(logic)
     deck += f".param trim_code={trim_code}\n"
     deck += pwl("vinp", "inp_source", positive) + pwl("vinn", "inn_source", negative)
     deck += pwl("vpd", "pd", pd_points) if pd_points else "vpd pd 0 0\n"
@@ -105,13 +112,22 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
     stop = edge(cycles) + 1e-9
 
     # read each code in the middle of the cycle after it was registered
-    lines = [".control", "set num_threads=1", "save v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(valid) "
-             + " ".join(save), f"tran 5p {stop:.6g}"]
+    if logic:
+        probes = [f"v(dout{bit})" for bit in range(5)] + ["v(valid)"]
+    else:
+        probes = [f"v(xcore.therm{k})" for k in range(1, 32)]
+    lines = [".control", "set num_threads=1", "option klu", "save " + " ".join(probes + list(save)),
+             f"tran 100p {stop:.6g}"]
     for cycle in reads:
-        at = edge(cycle) + READ_DELAY
-        for bit in range(5):
-            lines.append(f"meas tran c{cycle}b{bit} find v(dout{bit}) at={at:.6g}")
-        lines.append(f"meas tran c{cycle}v find v(valid) at={at:.6g}")
+        if logic:
+            at = edge(cycle) + READ_DELAY
+            for bit in range(5):
+                lines.append(f"meas tran c{cycle}b{bit} find v(dout{bit}) at={at:.6g}")
+            lines.append(f"meas tran c{cycle}v find v(valid) at={at:.6g}")
+        else:
+            at = edge(cycle) + CAPTURE_DELAY
+            for k in range(1, 32):
+                lines.append(f"meas tran c{cycle}t{k} find v(xcore.therm{k}) at={at:.6g}")
     lines += [".endc", ".end", ""]
     deck += "\n".join(lines)
 
@@ -128,6 +144,19 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
         if match:
             measures[match.group(1).lower()] = float(match.group(2))
     return measures
+
+
+def thermometer_codes(measures, reads):
+    """Return the number of comparators that decided 1 in each read sample."""
+    threshold = vdd() / 2
+    found = []
+    for cycle in reads:
+        keys = [f"c{cycle}t{k}" for k in range(1, 32)]
+        missing = [key for key in keys if key not in measures]
+        if missing:
+            raise RuntimeError(f"measures missing for sample {cycle}: {missing[:3]}")
+        found.append(sum(measures[key] > threshold for key in keys))
+    return found
 
 
 def codes(measures, reads):

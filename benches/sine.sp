@@ -19,8 +19,9 @@ vpd pd 0 0
 
 .control
 set num_threads=1
+option klu
 save v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vdda) i(vdda) i(vddd) i(vrefp)
-tran 5p 352.5n
+tran 100p 352.5n
 
 * average over the 64 recorded cycles, from edge 4 to edge 68
 meas tran idda avg i(vdda) from=22.5n to=342.5n

@@ -20,21 +20,22 @@ vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise+100p} {vdd})
 * average ten cycles once the open ladder has drained, five of its 4RC/pi^2 and 200 ns at least
 * string and bottom trim at code 8 at ff_85C_1v90, and 31 taps of 3.17 pF
 .param ladder_r=1345 ladder_c={31*3.17p}
-.param drain={4*ladder_r*ladder_c/pi**2}
+.param drain={4*ladder_r*ladder_c/9.8696}
 .param window_start={pd_rise+max(200n, 5*drain)} window_stop={window_start+10*period}
 
 * currents as bench-only voltages, 1 V per A
 bsupply supply_current 0 v=-(i(vdda)+i(vddd))
 breference reference_current 0 v=abs(i(vrefp))+abs(i(vrefn))
 
-.tran 10p {window_stop+1n}
+.tran 100p {window_stop+1n}
 .meas tran window_start_ns param='1e9*window_start'
 .meas tran supply_a avg v(supply_current) from={window_start} to={window_stop}
 .meas tran reference_a avg v(reference_current) from={window_start} to={window_stop}
 .meas tran pd_current_ua param='1e6*(supply_a+reference_a)'
 
+.option klu
+
 .control
 set num_threads=1
-run
 .endc
 .end

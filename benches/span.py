@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Span trim at one corner, then the span error by bisection"""
+"""Span trim at one corner, then the span error by bisection
+
+The analog core runs without the logic here: the trim reads how many comparators decided 1 at
+the logic's capture edge, which is the code for a thermometer without bubbles, and the logic has
+no part in where the transitions lie. Leaving it out halves the run time.
+"""
 import sys
 from pathlib import Path
 
@@ -14,6 +19,7 @@ from measure import trim  # noqa: E402
 WARM_UP = 3
 RESOLUTION_LSB = 0.02
 BRACKET_LSB = 0.5
+SPLITS = 8
 runs = 0
 
 
@@ -24,32 +30,40 @@ def read(code, levels):
     levels = [float(level) for level in levels]
     stimulus = [levels[0]] * WARM_UP + levels
     reads = range(WARM_UP, len(stimulus))
-    measures = macro.transient(f"run{runs:02d}_code{code}", stimulus, trim_code=code, reads=reads)
-    return [code_read for code_read, _ in macro.codes(measures, reads)]
+    measures = macro.transient(f"run{runs:02d}_code{code}", stimulus, trim_code=code, reads=reads, logic=False)
+    return macro.thermometer_codes(measures, reads)
 
 
-def probe(code, first, last):
-    """Return whether code 1 is reached at `first` and code 31 at `last`, each level held two samples."""
-    codes = read(code, [first, first, last, last])
-    return codes[1] >= 1, codes[3] >= 31
+def probe(code, firsts, lasts):
+    """Return, for each pair of levels, whether code 1 is reached at the first and code 31 at the last."""
+    levels = []
+    for first, last in zip(firsts, lasts):
+        levels += [first, first, last, last]
+    codes = read(code, levels)
+    return [(codes[4 * index + 1] >= 1, codes[4 * index + 3] >= 31) for index in range(len(firsts))]
 
 
 def bisect(code, first_guess, last_guess):
-    """Return T1 and T31 in LSB to RESOLUTION_LSB, both bracketed around their guesses."""
+    """Return T1 and T31 in LSB to RESOLUTION_LSB, both bracketed around their guesses.
+
+    Each run probes SPLITS - 1 levels inside each bracket, so it narrows both by SPLITS.
+    """
     low = [first_guess - BRACKET_LSB, last_guess - BRACKET_LSB]
     high = [first_guess + BRACKET_LSB, last_guess + BRACKET_LSB]
-    below = probe(code, low[0], low[1])
-    above = probe(code, high[0], high[1])
-    if below != (False, False) or above != (True, True):
-        raise SystemExit(f"span: transitions outside the bracket, below {below}, above {above}")
+    ends = probe(code, [low[0], high[0]], [low[1], high[1]])
+    if ends[0] != (False, False) or ends[1] != (True, True):
+        raise SystemExit(f"span: transitions outside the bracket, below {ends[0]}, above {ends[1]}")
     while max(high[0] - low[0], high[1] - low[1]) > RESOLUTION_LSB:
-        middle = [(low[0] + high[0]) / 2, (low[1] + high[1]) / 2]
-        reached = probe(code, *middle)
+        inner = [[low[end] + (high[end] - low[end]) * step / SPLITS for step in range(1, SPLITS)] for end in (0, 1)]
+        reached = probe(code, inner[0], inner[1])
         for end in (0, 1):
-            if reached[end]:
-                high[end] = middle[end]
-            else:
-                low[end] = middle[end]
+            above = [level for level, flags in zip(inner[end], reached) if flags[end]]
+            below = [level for level, flags in zip(inner[end], reached) if not flags[end]]
+            width = high[end] - low[end]
+            high[end] = min(above) if above else high[end]
+            low[end] = max(below) if below else low[end]
+            if high[end] - low[end] > width / SPLITS + 1e-9:
+                raise SystemExit(f"span: decisions are not monotonic around T{1 if end == 0 else 31}")
         print(f"span: T1 in [{low[0]:+.3f}, {high[0]:+.3f}], T31 in [{low[1]:+.3f}, {high[1]:+.3f}] LSB", flush=True)
     return (low[0] + high[0]) / 2, (low[1] + high[1]) / 2
 

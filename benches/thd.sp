@@ -21,9 +21,10 @@ xcore vinp vinn refp refn clk pd trim0 trim1 trim2 trim3
 
 .control
 set num_threads=1
+option klu
 save v(xcore.hp) v(xcore.hn) v(xcore.lat)
 * 8 warm-up cycles, 128 samples and a margin
-tran 5p 695n
+tran 100p 695n
 wrdata held.txt v(xcore.hp)-v(xcore.hn) v(xcore.lat)
 .endc
 .end

@@ -3,17 +3,28 @@
 .subckt nwf_bootstrap vinp vinn hp hn trk trkb vdda vssa
 
 * delayed hold clock
-* The bottom plates and the compensation caps switch on hold_late, after the boosted
-* gates have fallen below the input, so the plate pull-down cannot kick a switch that is
-* still on.
+* The bottom plates switch on hold_late, after the boosted gates have fallen below the
+* input, so the plate pull-down cannot kick a switch that is still on.
 * 0.42/0.5: slow first stage puts hold_late about 60 ps after trkb
 xdly1 hold_lateb trkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 1/0.5: matched to xdly1, L above 0.15 for low leakage
 xdly2 hold_lateb trkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 4/0.15: drives two compensation caps and two plate switches
+* 4/0.15: drives two plate switches
 xdly3 hold_late hold_lateb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 8/0.18: fast rising edge into about 70 fF
 xdly4 hold_late hold_lateb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+
+* compensation clock
+* The compensation caps switch on their own fast copy of trkb, so the returned charge lands
+* while the gate falls. On hold_late it landed 0.3 ns later, after the latches had started.
+* 1/0.15: minimum delay from trkb
+xcpd1 hold_compb trkb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 2/0.18: balanced edges, L above 0.15 for low leakage
+xcpd2 hold_compb trkb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 4/0.15: two 30 fF caps in about 30 ps
+xcpd3 hold_comp hold_compb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 8/0.18: as xcpd3
+xcpd4 hold_comp hold_compb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * positive side
 * xlim shields the gate pull-down: its own gate sits at vdda, so xoff never sees the boosted gate.
@@ -40,7 +51,7 @@ xlimp gatep vdda offp vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 as=5.8 ad=4.
 * 8/0.15: pulls the gate below the input in about 50 ps
 xoffp offp trkb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 * 30 fF: returns the channel and overlap charge the switch leaves on the hold node
-xcmpp hold_late hp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcmpp hold_comp hp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * negative side, mirror of the positive side
 * as xswp
@@ -66,6 +77,6 @@ xlimn gaten vdda offn vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 as=5.8 ad=4.
 * as xoffp
 xoffn offn trkb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 * as xcmpp
-xcmpn hold_late hn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcmpn hold_comp hn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 .ends nwf_bootstrap

@@ -89,8 +89,48 @@ def macro():
     return "\n".join(lines)
 
 
+def comparator_device(name):
+    """Return the model and sizes of one device of nwf_comparator, as drawn there."""
+    for line in (ROOT / "spice" / "nwf_comparator.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == name:
+            return " ".join(fields[5:])
+    raise SystemExit(f"make_levels: {name} is missing from nwf_comparator")
+
+
+def slice_load(tested=(31, 24, 16)):
+    """Return the slice bench's stand-in for the array: the other slices' preamp inputs, and ideal taps."""
+    lines = ["* stand-in for the comparator array in the slice bench (written by tools/make_levels.py)", "",
+             "* taps from ideal sources behind the ladder's mid-tap impedance"]
+    for k in range(1, 32):
+        lines.append(f"vtap{k} tap_source{k} 0 {{0.825+{k}*10.9375m}}")
+        lines.append(f"rtap{k} tap_source{k} t{k} 300")
+        lines.append(f"ctap{k} t{k} 0 3.17p")
+    lines += ["", "* the other slices' input pairs and tail switches as in nwf_comparator, drains on vdda,",
+              "* in groups of four drawn once with m=4 at the group's middle tap pair"]
+    device, tail = comparator_device("xmia"), comparator_device("xmta")
+    others = [k for k in range(1, 32) if k not in tested]
+    for group in range(0, len(others), 4):
+        members = others[group:group + 4]
+        k = members[len(members) // 2]
+        count = len(members)
+        lines += [f"* slices {', '.join(str(member) for member in members)}",
+                  f"xload_a{k} vdda hp load_sa{k} vssa {device} m={count}",
+                  f"xload_ra{k} vdda t{k} load_sa{k} vssa {device} m={count}",
+                  f"xload_ta{k} load_sa{k} pre vssa vssa {tail} m={count}",
+                  f"xload_b{k} vdda hn load_sb{k} vssa {device} m={count}",
+                  f"xload_rb{k} vdda t{32 - k} load_sb{k} vssa {device} m={count}",
+                  f"xload_tb{k} load_sb{k} pre vssa vssa {tail} m={count}"]
+    stack = 31 * PITCH_UM + FEED_UM
+    lines += ["", "* wire along the stack", wire("hp", stack), wire("hn", stack), wire("pre", stack), wire("lat", stack), ""]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
     for name, text in (("nwf_array", array()), ("nwf_core", core()), ("natwakeflash", macro())):
         path = ROOT / "spice" / f"{name}.spice"
         path.write_text(text)
         print(f"make_levels: wrote {path.relative_to(ROOT)}")
+    path = ROOT / "benches" / "slice_load.inc"
+    path.write_text(slice_load())
+    print(f"make_levels: wrote {path.relative_to(ROOT)}")
