@@ -94,30 +94,40 @@ def pwl(name, node, points):
 
 
 def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra="",
-              logic=True):
+              logic=True, inputs=None, measure=()):
     """Run one transient of the whole macro and return the printed measures.
 
     levels_lsb gives the differential input of each sample; reads lists the samples whose
     output code is read one cycle later. pd_points, if given, is the PWL of the pd pin. Without
     the logic, the comparators' outputs are read instead, in the same cycle at the capture edge.
+    inputs, if given, are source lines for inp_source and inn_source in place of the levels.
     """
     cycles = len(levels_lsb) + 2 if cycles is None else cycles
     reads = range(len(levels_lsb)) if reads is None else reads
-    positive, negative = staircase(levels_lsb)
     deck = "natwakeflash macro transient\n" + circuit(logic)
     deck += f".param trim_code={trim_code}\n"
-    deck += pwl("vinp", "inp_source", positive) + pwl("vinn", "inn_source", negative)
+    if inputs is None:
+        positive, negative = staircase(levels_lsb)
+        inputs = pwl("vinp", "inp_source", positive) + pwl("vinn", "inn_source", negative)
+    deck += inputs
     deck += pwl("vpd", "pd", pd_points) if pd_points else "vpd pd 0 0\n"
     deck += extra
     stop = edge(cycles) + 1e-9
 
-    # read each code in the middle of the cycle after it was registered
+    lines = [".control", "set num_threads=1", "option klu"] + reading(reads, logic, save, stop) + list(measure)
+    lines += [".endc", ".end", ""]
+    deck += "\n".join(lines)
+
+    return run(name, deck)
+
+
+def reading(reads, logic, save, stop):
+    """Return control lines that run the transient and read each sample's code."""
     if logic:
         probes = [f"v(dout{bit})" for bit in range(5)] + ["v(valid)"]
     else:
-        probes = [f"v(xcore.therm{k})" for k in range(1, 32)]
-    lines = [".control", "set num_threads=1", "option klu", "save " + " ".join(probes + list(save)),
-             f"tran 100p {stop:.6g}"]
+        probes = [f"v(therm{k})" for k in range(1, 32)]
+    lines = ["save " + " ".join(probes + list(save)), f"tran 100p {stop:.6g}"]
     for cycle in reads:
         if logic:
             at = edge(cycle) + READ_DELAY
@@ -127,12 +137,15 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
         else:
             at = edge(cycle) + CAPTURE_DELAY
             for k in range(1, 32):
-                lines.append(f"meas tran c{cycle}t{k} find v(xcore.therm{k}) at={at:.6g}")
-    lines += [".endc", ".end", ""]
-    deck += "\n".join(lines)
+                lines.append(f"meas tran c{cycle}t{k} find v(therm{k}) at={at:.6g}")
+    return lines
 
+
+def run(name, deck):
+    """Run one deck in its own folder and return the measures it printed."""
     folder = run_folder(name)
     (folder / "run.sp").write_text(deck)
+    print(f"{name}: ngspice in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)

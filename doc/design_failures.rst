@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each failure met while designing natwakeflash, with its cause and the fix taken. Figures are from
+the schematic at the corner named.
+
+Switches and clocks
+-------------------
+
+Overstress at the aperture
+   The Vgs limiter of a bootstrapped switch saw 2.13 V from drain to source, because the node
+   below it fell faster than the boosted gate. The limiter was widened to 32 um and the gate
+   pull-down narrowed to 8 um. The limiter still overshoots 1.95 V briefly at ss_m20C_1v70
+   (1.953 V) and ff_85C_1v90 (1.967 V) in the bootstrap unit bench, which stays open.
+
+Input kick at the aperture
+   The bottom plate of a boost capacitor was pulled to vssa while its switch was still on, which
+   dipped the input pin by up to 80 mV and corrupted the held sample. The plate switch now runs on
+   a delayed hold clock and the device that lifts the plate was made smaller.
+
+Pedestal of tens of mV
+   Channel charge gave a held pedestal of -17 to -40 mV. A MIM compensation capacitor of 30 fF on
+   each hold node returns it.
+
+Compensation after the latch started
+   The compensation capacitors first switched on the delayed hold clock, 0.3 ns after the gates
+   fell. In the slice bench the hold nodes were still 80 mV low in common mode when lat rose, and
+   at taps 31/1 the unequal pair currents turned that into a 55 mV threshold shift. The
+   compensation capacitors now have their own fast copy of trkb, and the shift fell to 5.7 mV.
+
+Compensation that tracks only at typical
+   The returned charge follows vdd and the capacitor corner while the channel charge follows the
+   threshold voltage and temperature, so the net charge on a hold node is 9.7 fC at ss_m20C_1v70
+   and 15.7 fC at ff_85C_1v90 against the 5 fC budget. This stays open for the next cut, which
+   needs transistor dummies whose charge follows the process.
+
+Leakage in power-down
+   PMOS devices at L = 0.15 um leak 37 nA/um at ff_85C_1v90, and the clock generator drew
+   16.7 uA asleep. Every PMOS that is off in power-down moved to L = 0.18 um.
+
+A finger the model rejects
+   A 3 um finger at L = 0.15 um gave "Pclm not positive" in BSIM4 at ff_85C_1v90. The device was
+   drawn as 8 um in two fingers instead.
+
+Comparator
+----------
+
+Pedestal moves the end thresholds
+   The cross-connected pairs cancel a common-mode step of the hold nodes only when the two pairs
+   have equal gm. At taps 31/1 the switch tails carry 117 and 43 uA, so a pedestal moves the
+   threshold by about 0.65 times itself. Degenerating the tails did not help, and tails gated by
+   the opposite tap would have made the tail current depend on position. The pedestal is kept
+   small in the switches instead, and the remaining shift scales T31 and T1 alike, which the span
+   trim removes.
+
+Latch memory
+   A NAND SR latch loaded the two StrongARM outputs unequally, depending on the state it held,
+   and a +0.1 LSB input was decided wrong. Output inverters now load both sides equally, followed
+   by a NOR SR latch.
+
+Ladder
+------
+
+Trim step twice too large
+   The first bit weights were set for a step of 0.5 LSB in t31 - t1, but T31 - T1 is twice that.
+   The weights were halved.
+
+No model for very wide PMOS
+   A PMOS of 2400 um gave "could not find a valid modelname". The wide trim switches are split into
+   devices of at most 600 um.
+
+No series budget left for the power-down switch
+   With the first trim weights the power-down switch had a negative share of the series budget. A
+   fixed half-unit resistor was added at each end.
+
+Benches
+-------
+
+Run time of the whole circuit
+   A transient of the whole circuit with a 5 ps step ran at 6 s a nanosecond. ngspice takes the
+   step as the largest time step, so the benches now give 100 ps and let the truncation error set
+   the step, and use the KLU solver. A looser truncation tolerance (trtol = 20) was tried and
+   rejected, because it moved the held-sample THD by 7 dB.
+
+Searches that ran twice
+   Decks with both a .tran line and a `run` in their control block ran the transient twice. The
+   control blocks now only set the thread count.
+
+Search state lost between runs
+   A bisection kept in control-language vectors lost them at each new transient, because vectors
+   belong to the plot that was current. The slice bench now finds each threshold by a successive
+   approximation inside one transient instead, which also saves an operating point a step.

@@ -1,0 +1,70 @@
+# natwakeflash
+
+natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return channel of a pulsed time-of-flight receiver. Two clock-bootstrapped NMOS switches sample the differential input straight onto the gates of 31 comparators, with no sampling capacitor. Each comparator's clocked preamplifier turns on before tracking ends, so the gate capacitance that holds the sample is the same at the aperture as during the hold. Two cross-connected input pairs, each with its own clocked tail, compare vinp with tap k and vinn with tap 32 - k of a trimmed res_high_po ladder, and a StrongARM latch with an SR latch decides. The macro sleeps between laser shots with its ladder open and its clocks stopped, and flags valid codes a fixed number of clocks after it wakes.
+
+```
+ vinp -50R-+                          hp/hn (hold nodes, about 1.2 pF each)
+ vinn -50R-+ nwf_bootstrap +----------+----------+--- ... ---+
+           +------^--------+          |          |           |
+                  | trk, trkb   nwf_comparator x31 (preamp, StrongARM, SR latch)
+ clk --> nwf_clkgen -- pre, lat ------+          |           |
+ pd  --> nwf_powerdown ---------+   t1/t31    t2/t30  ...  t31/t1  <-- nwf_ladder <-- refp, refn, trim[3:0]
+                                |     |          |           |
+                                +-----+-- therm[31:1] -------+--> nwf_logic (SystemVerilog) --> dout[4:0], valid
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors, with junction areas and estimated wire loads, no layout extracted yet). The run that made each one is named beside it: a `signoff sim` bench at one corner, or the whole `signoff run` of CI.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| sndr_typical (sine.sndr_db) | at least 26 dB | 30.8 dB | tt_27C_1v80 | schematic, sine bench as one 64-code transient |
+| power (sine.power_mw) | at most 12 mW | 8.31 mW, logic not included | tt_27C_1v80 | schematic, the same run |
+| held_thd (thd.thd_dbc) | -40 dBc or better | -53.9 dBc | tt_27C_1v80 | schematic, thd bench as one 128-sample transient |
+| held_thd (thd.thd_dbc) | -40 dBc or better | -46.9 dBc | ss_m20C_1v70 | schematic, thd bench as one 128-sample transient |
+| pd_current (sleep.pd_current_ua) | at most 20 uA | 9.81 uA, logic not included | ff_85C_1v90 | schematic, sleep bench |
+
+The figures of every row at every corner are in the log of the last CI run (`signoff run signoff/natwakeflash.toml`), and the rows not met yet are listed, with their reasons, in `signoff/pending`.
+
+## Ports
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | input | 1.0 V common mode, +-350 mV differential full scale | signal, from a 50 ohm source on each pin |
+| refp, refn | input | 1.25 V and 0.75 V | ladder references from the host's buffer |
+| clk | input | CMOS, 200 MHz | sampling clock, sampled at its rising edge |
+| pd | input | CMOS, asynchronous | power-down while high, also resets the logic |
+| trim[3:0] | input | CMOS, static | span trim code, set in production |
+| dout[4:0] | output | CMOS | offset-binary code, registered on the rising edge of clk, one cycle of latency |
+| valid | output | CMOS | high a fixed number of clocks after a wake |
+| vdda, vssa | supply | 1.7 to 1.9 V | analog blocks and clock drivers |
+| vddd, vssd | supply | 1.7 to 1.9 V | logic |
+
+The references are 1.25 V and 0.75 V rather than 0.4 V apart, so that the widest trim codes have room for every series resistance at the slow corners.
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
+
+Run the converter at the typical corner and print its figures (SNDR near Nyquist and power):
+
+    make typical
+
+Run the tests:
+
+    make test
+
+`make signoff` runs the whole sign-off, which takes a long time and every core. `make tables` makes the sizing tables in `build/tables`, and `make sizes` prints each block's sizes from them.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a leaf block, and the array, core and macro levels above them (written by `tools/make_levels.py`) |
+| rtl/ | the output logic in SystemVerilog, and its wrapper for d_cosim |
+| benches/ | the benches: plain ngspice decks, and Python command benches for the whole macro |
+| measure/ | the measurements: FFT, transitions, code density and the production trim |
+| tools/ | sizing tables and scripts, and helpers for running decks outside sign-off |
+| tests/ | tests of the measurements, their cases, and the planted faults |
+| doc/ | the design review and the design failures |
