@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl cells tables levels sizes test typical signoff pending clean
+.PHONY: all rtl cells tables levels sizes test typical signoff pending clean wake-check
 
 all: rtl cells tables
 
@@ -50,3 +50,9 @@ pending:
 
 clean:
 	rm -rf build
+
+# wake-up with every tap's capacitance doubled must report a longer wake_ns than the design
+wake-check: rtl cells
+	$(PYTHON) benches/wake.py | tee build/wake-design.log
+	$(PYTHON) benches/wake.py --extra-tap-cap 3.17p | tee build/wake-doubled.log
+	$(PYTHON) tools/compare_wake.py build/wake-design.log build/wake-doubled.log

@@ -12,16 +12,24 @@ import macro  # noqa: E402
 from measure import ramp  # noqa: E402
 
 WARM_UP = 3
+SEGMENTS = 4
 START_LSB, STOP_LSB, STEP_LSB = -16.5, 16.5, 0.25
 
 
 def main():
     levels = list(np.arange(START_LSB, STOP_LSB + STEP_LSB / 2, STEP_LSB))
-    stimulus = [levels[0]] * WARM_UP + levels
-    reads = range(WARM_UP, len(stimulus))
-    print(f"ramp: {len(levels)} levels from {START_LSB} to {STOP_LSB} LSB at {macro.corner()}", flush=True)
-    measures = macro.transient("ramp", stimulus, reads=reads)
-    codes = [code for code, _ in macro.codes(measures, reads)]
+    print(f"ramp: {len(levels)} levels from {START_LSB} to {STOP_LSB} LSB in {SEGMENTS} runs at {macro.corner()}",
+          flush=True)
+
+    # run the ramp in pieces, each after a short warm-up at its first level, to bound each run's time
+    codes = []
+    size = -(-len(levels) // SEGMENTS)
+    for first in range(0, len(levels), size):
+        piece = levels[first:first + size]
+        stimulus = [piece[0]] * WARM_UP + piece
+        reads = range(WARM_UP, len(stimulus))
+        measures = macro.transient(f"ramp{first:03d}", stimulus, reads=reads)
+        codes += [code for code, _ in macro.codes(measures, reads)]
     (macro.run_folder("ramp") / "ramp.txt").write_text(
         "".join(f"{level:.4f} {code}\n" for level, code in zip(levels, codes)))
 

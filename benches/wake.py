@@ -4,8 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
+from measure.wake import wake_cycle  # noqa: E402
 
 # code centres 29, 24, 16, 7 and 2, visited in turn, one a cycle
 LEVELS_LSB = (13.5, 8.5, 0.5, -8.5, -13.5)
@@ -19,13 +22,11 @@ def level_name(level):
 
 
 def wake_time(samples, settled, pd_fall):
-    """Return the time from pd falling to the edge after which every code is within 1 LSB of settled."""
-    last_wrong = None
-    for cycle, level, code in samples:
-        if abs(code - settled[level]) > 1:
-            last_wrong = cycle
-    first_good = SLEEP_CYCLES if last_wrong is None else last_wrong + 1
-    return macro.edge(first_good + 1) - pd_fall
+    """Return the time from pd falling to the edge after which every code is within 1 LSB of settled.
+
+    The code of a sample appears at dout on the next rising edge, so that edge ends the wake-up.
+    """
+    return macro.edge(wake_cycle(samples, settled) + 1) - pd_fall
 
 
 def main():

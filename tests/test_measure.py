@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import density, ramp, records, spectrum, trim  # noqa: E402
+from measure import density, ramp, records, spectrum, trim, wake  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -230,6 +230,38 @@ class Trim(unittest.TestCase):
         self.assertEqual(trim.choose(8, 29.0), 10)
         self.assertEqual(trim.choose(1, 34.0), 0)
         self.assertEqual(trim.choose(14, 26.0), 15)
+
+
+class Wake(unittest.TestCase):
+
+    def test_known_wake(self):
+        print("wake: the sample after the last wrong code ends the wake-up", flush=True)
+        samples = [(4, 13.5, 0), (5, -13.5, 0), (6, 13.5, 27), (7, -13.5, 2), (8, 13.5, 29), (9, -13.5, 2)]
+        self.assertEqual(wake.wake_cycle(samples, {13.5: 29, -13.5: 2}), 7)
+
+    def test_latest_level_wins_in_both_orders(self):
+        print("wake: the later of two levels sets the wake-up, whichever comes first", flush=True)
+        settled = {1: 10, 2: 20}
+        early_first = [(0, 1, 0), (1, 2, 0), (2, 1, 10), (3, 2, 0), (4, 1, 10), (5, 2, 20), (6, 1, 10)]
+        late_first = [(0, 2, 0), (1, 1, 0), (2, 2, 20), (3, 1, 0), (4, 2, 20), (5, 1, 10), (6, 2, 20)]
+        self.assertEqual(wake.wake_cycle(early_first, settled), 4)
+        self.assertEqual(wake.wake_cycle(late_first, settled), 4)
+
+    def test_one_lsb_is_tolerated(self):
+        print("wake: a code 1 LSB off counts as settled, 2 LSB off does not", flush=True)
+        self.assertEqual(wake.wake_cycle([(0, 1, 11), (1, 1, 10)], {1: 10}), 0)
+        self.assertEqual(wake.wake_cycle([(0, 1, 12), (1, 1, 10)], {1: 10}), 1)
+
+    def test_bad_records_fail(self):
+        print("wake: empty, unordered, unsettled and unknown-level records fail", flush=True)
+        with self.assertRaises(ValueError):
+            wake.wake_cycle([], {1: 10})
+        with self.assertRaises(ValueError):
+            wake.wake_cycle([(1, 1, 10), (0, 1, 10)], {1: 10})
+        with self.assertRaises(ValueError):
+            wake.wake_cycle([(0, 1, 10), (1, 1, 0)], {1: 10})
+        with self.assertRaises(ValueError):
+            wake.wake_cycle([(0, 3, 10)], {1: 10})
 
 
 class Records(unittest.TestCase):

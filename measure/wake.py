@@ -1,0 +1,24 @@
+"""Wake-up time from the codes read after pd falls"""
+
+
+def wake_cycle(samples, settled, tolerance=1):
+    """Return the first sample after which every code lies within `tolerance` of its level's settled code.
+
+    samples holds (cycle, level, code) in cycle order; settled maps each level to its settled code.
+    """
+    if not samples:
+        raise ValueError("no samples")
+    cycles = [cycle for cycle, _, _ in samples]
+    if cycles != sorted(cycles) or len(set(cycles)) != len(cycles):
+        raise ValueError("the samples must be in rising cycle order, one a cycle")
+    last_wrong = None
+    for cycle, level, code in samples:
+        if level not in settled:
+            raise ValueError(f"level {level} has no settled code")
+        if not 0 <= code <= 31 or code != int(code):
+            raise ValueError(f"code {code} is not an integer from 0 to 31")
+        if abs(code - settled[level]) > tolerance:
+            last_wrong = cycle
+    if last_wrong == cycles[-1]:
+        raise ValueError("the last sample is still wrong, so the record ends before the wake-up")
+    return cycles[0] if last_wrong is None else cycles[cycles.index(last_wrong) + 1]
