@@ -1,8 +1,10 @@
 // natwakeflash output logic
 `timescale 1ps / 1ps
 
+// WAKE_CYCLES counts from the reset release, two clocks after pd falls, so valid rises 20
+// clocks after a wake, the most the specification allows, until the wake bench has set it
 module nwf_logic #(
-    parameter int WAKE_CYCLES = 12
+    parameter int WAKE_CYCLES = 17
 ) (
     input  logic        clk,
     input  logic        pd,

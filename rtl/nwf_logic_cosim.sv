@@ -3,7 +3,7 @@
 
 // ngspice maps each bridge list onto one vector, first net as the top bit
 module nwf_logic_cosim #(
-    parameter int WAKE_CYCLES = 12
+    parameter int WAKE_CYCLES = 17
 ) (
     input  logic [32:0] inputs,
     output logic [5:0]  outputs
