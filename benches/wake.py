@@ -38,7 +38,10 @@ def main():
     cycles = SLEEP_CYCLES + int(AWAKE_NS / 5) + 2 * len(LEVELS_LSB)
     levels = [LEVELS_LSB[cycle % len(LEVELS_LSB)] for cycle in range(cycles)]
     vdd = macro.vdd()
-    pd_points = [(0, vdd), (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
+    # pulse pd low for 300 ps at 1 ns, because d_cosim passes no event for a pd that is already
+    # high at the operating point, and the logic's reset waits for a rising edge of pd
+    pd_points = [(0, vdd), (1.0e-9, vdd), (1.05e-9, 0), (1.35e-9, 0), (1.4e-9, vdd),
+                 (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
     extra = ""
     if args.extra_tap_cap:
         extra = "".join(f"cextra{k} xmacro.xcore.t{k} 0 {args.extra_tap_cap}\n" for k in range(1, 32))
@@ -58,9 +61,9 @@ def main():
         settled[level] = tail[-1]
         print(f"wake: level {level:+.1f} LSB settles at code {settled[level]}", flush=True)
 
-    # time each level alone, then all together
+    # time each level as if its codes were the only ones checked, then all together
     for level in LEVELS_LSB:
-        own = [sample for sample in samples if sample[1] == level]
+        own = [(cycle, lev, code if lev == level else settled[lev]) for cycle, lev, code in samples]
         print(f"wake_{level_name(level)}_ns = {wake_time(own, settled, PD_FALL) * 1e9:.2f}")
     valid = [cycle for cycle, (_, flag) in enumerate(found) if flag and cycle >= SLEEP_CYCLES]
     if valid:

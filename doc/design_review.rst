@@ -30,7 +30,8 @@ First review
      - Net charge left on each hold node at the aperture is budgeted at 5 fC. Each bootstrapped
        switch has a compensation capacitor driven by the delayed hold clock.
      - The thd bench at every corner, and the pedestal print of the bootstrap unit bench at three
-       DC levels (pedestal_lo_mv, pedestal_mid_mv, pedestal_hi_mv).
+       DC levels (pedestal_lo_mv, pedestal_mid_mv, pedestal_hi_mv). The net charge is still above
+       5 fC at the slow and fast corners, so the budget stays open.
    * - O2
      - With one pair for the signals and one for the taps, the latch input falls to about 0.55 V
        at the end comparators at ss_m20C_1v70, and codes 0 and 31 go missing.
@@ -63,8 +64,9 @@ First review
      - serious
      - The wake bench holds the input at +13.5 and -13.5 LSB, where a span short of 90% reads 2
        codes off, and takes the later time.
-     - The wake bench at every corner, and one run with every tap's capacitance doubled
-       (``make wake-check``), which must report a longer wake_ns.
+     - The wake bench at every corner. The run with every tap's capacitance doubled
+       (``make wake-check``), which must report a longer wake_ns, is written but has not been
+       run yet.
    * - L2
      - Span errors of +0.1 and +1.4 LSB give the same two noiseless readings.
      - serious
