@@ -90,3 +90,10 @@ Search state lost between runs
    A bisection kept in control-language vectors lost them at each new transient, because vectors
    belong to the plot that was current. The slice bench now finds each threshold by a successive
    approximation inside one transient instead, which also saves an operating point a step.
+
+Logic reset missed at the operating point
+   In the wake bench pd is high from the operating point, so d_cosim passed the logic no pd event,
+   the reset never asserted, and valid stayed unknown. The codes looked right, because an unknown
+   reset takes the register's else branch in simulation, but that also hid the reset
+   synchroniser's two clocks from wake_ns. The wake bench now pulses pd low for 300 ps at 1 ns, so
+   the logic sees a rising edge, and the ladder gains about 1 mV from the pulse.
