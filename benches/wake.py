@@ -38,10 +38,7 @@ def main():
     cycles = SLEEP_CYCLES + int(AWAKE_NS / 5) + 2 * len(LEVELS_LSB)
     levels = [LEVELS_LSB[cycle % len(LEVELS_LSB)] for cycle in range(cycles)]
     vdd = macro.vdd()
-    # pulse pd low for 300 ps at 1 ns, because d_cosim passes no event for a pd that is already
-    # high at the operating point, and the logic's reset waits for a rising edge of pd
-    pd_points = [(0, vdd), (1.0e-9, vdd), (1.05e-9, 0), (1.35e-9, 0), (1.4e-9, vdd),
-                 (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
+    pd_points = [(0, vdd), (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
     extra = ""
     if args.extra_tap_cap:
         extra = "".join(f"cextra{k} xmacro.xcore.t{k} 0 {args.extra_tap_cap}\n" for k in range(1, 32))

@@ -91,9 +91,10 @@ Search state lost between runs
    belong to the plot that was current. The slice bench now finds each threshold by a successive
    approximation inside one transient instead, which also saves an operating point a step.
 
-Logic reset missed at the operating point
-   In the wake bench pd is high from the operating point, so d_cosim passed the logic no pd event,
-   the reset never asserted, and valid stayed unknown. The codes looked right, because an unknown
-   reset takes the register's else branch in simulation, but that also hid the reset
-   synchroniser's two clocks from wake_ns. The wake bench now pulses pd low for 300 ps at 1 ns, so
-   the logic sees a rising edge, and the ladder gains about 1 mV from the pulse.
+Logic reset missed in co-simulation
+   In the wake bench pd is high from the operating point, and the logic's reset never asserted
+   through d_cosim, so valid stayed unknown. The codes still read right, because an unknown reset
+   takes the register's else branch in simulation, but that hides the reset synchroniser's two
+   clocks from wake_ns, which can therefore read up to 10 ns short. A 300 ps low pulse on pd at
+   1 ns did not bring the reset either. The logic alone resets as designed in Icarus. This stays
+   open until the logic bench and its reset test exist.
