@@ -73,6 +73,13 @@ No series budget left for the power-down switch
    With the first trim weights the power-down switch had a negative share of the series budget. A
    fixed half-unit resistor was added at each end.
 
+Trim code 8 off centre
+   Code 8 was set on the ladder alone at the typical corner. The whole circuit at tt_27C_1v80
+   trims to code 9, because the comparators at the ends add about 7.7 mV of systematic offset at
+   taps 31/1, and the steps near code 8 are 0.5 to 0.6 LSB rather than 0.5. Every corner still
+   trims within the range (codes 7 to 9), and the ladder is to be re-centred on the whole
+   circuit's T31 - T1 in the next cut.
+
 Benches
 -------
 

@@ -15,17 +15,20 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with junction areas and estimated wire loads, no layout extracted yet). The run that made each one is named beside it: a `signoff sim` bench at one corner, or the whole `signoff run` of CI.
+Every figure below comes from the schematic (transistors, with junction areas and estimated wire loads, no layout extracted yet) and was made by one whole `signoff run signoff/natwakeflash.toml` of CI on a clean clone at commit 8741f12. The model rows wait for the model.
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| sndr_typical (sine.sndr_db) | at least 26 dB | 30.8 dB | tt_27C_1v80 | schematic, sine bench as one 64-code transient |
-| power (sine.power_mw) | at most 12 mW | 8.31 mW, logic not included | tt_27C_1v80 | schematic, the same run |
-| held_thd (thd.thd_dbc) | -40 dBc or better | -53.9 dBc | tt_27C_1v80 | schematic, thd bench as one 128-sample transient |
-| held_thd (thd.thd_dbc) | -40 dBc or better | -46.9 dBc | ss_m20C_1v70 | schematic, thd bench as one 128-sample transient |
-| pd_current (sleep.pd_current_ua) | at most 20 uA | 9.81 uA, logic not included | ff_85C_1v90 | schematic, sleep bench |
+| row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
+|---|---|---|---|---|---|
+| offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 3.79 mV | 3.72 mV | 3.62 mV | 4.03 mV |
+| held_thd (thd.thd_dbc) | -40 dBc or better | -50.1 dBc | -48.5 dBc | -42.1 dBc | -51.4 dBc |
+| wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 61.3 ns | 46.3 ns | 21.3 ns |
+| span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.27 LSB, code 9 | -0.17 LSB, code 9 | +0.22 LSB, code 8 | +0.07 LSB, code 7 |
+| power (sine.power_mw) | at most 12 mW | 8.28 mW | | | |
+| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.53 uA |
+| sndr_typical (sine.sndr_db) | at least 26 dB | 30.95 dB | | | |
+| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 33.8 ps (mean of the 40 samples) | | | |
 
-The figures of every row at every corner are in the log of the last CI run (`signoff run signoff/natwakeflash.toml`), and the rows not met yet are listed, with their reasons, in `signoff/pending`.
+The power and power-down current leave out the logic, which runs as RTL. wake_ns can read up to two clocks short, because the logic's reset does not assert through d_cosim when pd is high from the start. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Ports
 
