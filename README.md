@@ -23,10 +23,11 @@ Every figure below comes from the schematic (transistors, with junction areas an
 | held_thd (thd.thd_dbc) | -40 dBc or better | -50.1 dBc | -48.5 dBc | -42.1 dBc | -51.4 dBc |
 | wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 61.3 ns | 46.3 ns | 21.3 ns |
 | span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.27 LSB, code 9 | -0.17 LSB, code 9 | +0.22 LSB, code 8 | +0.07 LSB, code 7 |
+| missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
 | power (sine.power_mw) | at most 12 mW | 8.28 mW | | | |
 | pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.53 uA |
 | sndr_typical (sine.sndr_db) | at least 26 dB | 30.95 dB | | | |
-| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 33.8 ps (mean of the 40 samples) | | | |
+| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 57.3 ps as judged, 33.8 ps mean of the 40 samples | | | |
 
 The power and power-down current leave out the logic, which runs as RTL. wake_ns can read up to two clocks short, because the logic's reset does not assert through d_cosim when pd is high from the start. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`.
 
