@@ -7,9 +7,9 @@ JOBS ?= $(shell nproc)
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl cells tables levels sizes test typical signoff pending clean wake-check
+.PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check
 
-all: rtl cells tables
+all: rtl cells layout tables
 
 # clock buffers of the kit that the benches put ahead of clk, copied out at build time
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,6 +20,15 @@ build/stdcells/clkbuf_4.spice: $(STDCELLS)
 	mkdir -p $(@D)
 	awk '/^.subckt sky130_fd_sc_hd__clkbuf_4 /,/^.ends/' $< > $@
 	test -s $@
+
+# drawn cells, GDS written into build/layout
+LAYOUTS := nwf_comparator nwf_bootstrap
+
+layout: $(patsubst %,build/layout/%.gds,$(filter $(LAYOUTS),$(basename $(notdir $(wildcard layout/nwf_*.py)))))
+
+build/layout/%.gds: layout/%.py $(wildcard layout/sky130.py)
+	mkdir -p $(@D)
+	$(PYTHON) $< $@
 
 rtl: build/rtl/nwf_logic.vvp
 
@@ -42,7 +51,7 @@ test: rtl cells
 typical: rtl cells
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 
-signoff: rtl cells
+signoff: rtl cells layout
 	signoff run $(CONFIG)
 
 pending:
