@@ -113,6 +113,7 @@ while k < 5
     if drop > sag
       let sag = drop
     end
+    unlet before lowest
   end
   foreach pair vsw von vpg vgs vgd vch
     let worst = vecmax(abs($pair))
@@ -120,6 +121,7 @@ while k < 5
       let stress = worst
     end
   end
+  unlet a0 a1 held src h0 h1
   let k = k + 1
 end
 

@@ -46,7 +46,6 @@ let h = 0.9
 
 * decide -, +, - 0.1 LSB at both positions
 * The hold nodes sit at the taps' 1.0 V common mode here (ped_mv = 0).
-* A decision time of -1 means q did not toggle, so no edge was timed.
 foreach k 31 16
   alterparam tap=$k
   alterparam vin=2.1875m
@@ -54,10 +53,6 @@ foreach k 31 16
   reset
   tran 5p 15n
   let h = v(half)[0]
-  let qa = -1
-  let qb1 = -1
-  let qc = -1
-  let qd = -1
   meas tran qa find v(q) at=3.5n
   meas tran qb1 find v(q) at=8.5n
   meas tran qc find v(q) at=12.3n
@@ -71,8 +66,6 @@ foreach k 31 16
   echo "held_plus_at_5p3ns_$k = $&hold_plus"
   echo "decision_minus_again_$k = $&dec_minus_again"
 
-  let td_rise = -1
-  let td_fall = -1
   if dec_plus gt dec_minus
     meas tran t_rise when v(q)=$&h rise=1 from=7n
     let td_rise = (t_rise - 7n)*1e9
@@ -84,10 +77,6 @@ foreach k 31 16
   echo "decision_time_rise_ns_$k = $&td_rise"
   echo "decision_time_fall_ns_$k = $&td_fall"
 
-  let pp1 = 0
-  let pn1 = 0
-  let pp2 = 0
-  let pn2 = 0
   meas tran pp1 find v(x1.pp) at=7.35n
   meas tran pn1 find v(x1.pn) at=7.35n
   meas tran pp2 find v(x1.pp) at=12.35n
@@ -100,8 +89,6 @@ foreach k 31 16
   echo "latch_input_cm_v_$k = $&latch_cm"
 
   let isup = -i(vdd)
-  let iavg = 0
-  let ion = 0
   meas tran iavg avg isup from=5n to=10n
   meas tran ion avg isup from=6.5n to=7.3n
   let iavg_ua = iavg*1e6
@@ -113,12 +100,6 @@ foreach k 31 16
 
   let itp = -i(vtp)
   let itn = -i(vtn)
-  let qtp = 0
-  let qtn = 0
-  let tp0 = 0
-  let tp1 = 0
-  let tn0 = 0
-  let tn1 = 0
   meas tran qtp integ itp from=5.7n to=7n
   meas tran qtn integ itn from=5.7n to=7n
   meas tran tp0 find v(tp) at=5.7n
@@ -163,7 +144,6 @@ foreach p 0 30
     alterparam vtest = $&mid
     reset
     tran 5p 3.6n
-    let qend = 0
     meas tran qend find v(q) at=3.5n
     if qend gt h
       let hi = mid

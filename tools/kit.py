@@ -67,6 +67,11 @@ def run(deck, folder, name="run", timeout=600):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
         raise RuntimeError(f"ngspice failed in {path}, see {name}.log")
+
+    # a measure that failed leaves its old value or none, so it fails the run
+    failed = [line.strip() for line in log.splitlines() if re.search(r"\bfailed\b", line)]
+    if failed:
+        raise RuntimeError(f"{len(failed)} measures failed in {path}, first: {failed[0]}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
