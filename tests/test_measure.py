@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import density, ramp, records, spectrum, trim, wake  # noqa: E402
+from measure import density, held, ramp, records, spectrum, trim, wake  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -262,6 +262,68 @@ class Wake(unittest.TestCase):
             wake.wake_cycle([(0, 1, 10), (1, 1, 0)], {1: 10})
         with self.assertRaises(ValueError):
             wake.wake_cycle([(0, 3, 10)], {1: 10})
+
+
+    def test_valid_rises_once(self):
+        print("wake: valid is timed from its first high read, at either end of the record", flush=True)
+        self.assertEqual(wake.valid_cycle([(3, 0.0), (4, 0.02), (5, 1.79), (6, 1.8)], 1.8), 5)
+        self.assertEqual(wake.valid_cycle([(3, 1.8), (4, 1.8)], 1.8), 3)
+        self.assertEqual(wake.valid_cycle([(3, 0.0), (4, 1.7)], 1.7), 4)
+
+    def test_bad_valid_fails(self):
+        print("wake: an unknown level, a valid that never rises or falls again, and bad records fail", flush=True)
+        for samples in ([(0, 0.0), (1, 0.9), (2, 1.8)], [(0, 0.0), (1, 0.0)], [(0, 0.0), (1, 1.8), (2, 0.0)],
+                        [], [(1, 0.0), (0, 1.8)]):
+            with self.assertRaises(ValueError):
+                wake.valid_cycle(samples, 1.8)
+
+
+class Held(unittest.TestCase):
+
+    def setUp(self):
+        # a 1 GHz square wave from 0 to 1 V with 100 ps edges, rising at 0.45 ns
+        self.time = np.arange(0, 4.001e-9, 10e-12)
+        phase = np.mod(self.time - 0.4e-9, 1e-9)
+        self.square = np.clip(phase / 100e-12, 0, 1) * (phase < 0.5e-9) + np.clip(
+            1 - (phase - 0.5e-9) / 100e-12, 0, 1) * (phase >= 0.5e-9)
+
+    def test_rising_crossings_only(self):
+        print("held: rising crossings of a square wave, none of its falling ones", flush=True)
+        edges = held.rising_crossings(self.time, self.square, 0.5)
+        np.testing.assert_allclose(edges, [0.45e-9, 1.45e-9, 2.45e-9, 3.45e-9], atol=1e-13)
+
+    def test_sample_between_points(self):
+        print("held: a ramp of 2 V/ns read between its points", flush=True)
+        ramp_wave = 2e9 * self.time
+        np.testing.assert_allclose(held.sample(self.time, ramp_wave, [0.105e-9, 3.2e-9]), [0.21, 6.4])
+
+    def test_kick_of_known_steps_in_both_orders(self):
+        print("held: the largest kick is found whichever edge carries it, and its sign is dropped", flush=True)
+        edges = np.array([1e-9, 2e-9])
+        for first, second in ((1e-3, -3e-3), (-3e-3, 1e-3)):
+            wave = first * (self.time >= edges[0]) + second * (self.time >= edges[1])
+            self.assertAlmostEqual(held.largest_kick(self.time, wave, edges, 0.15e-9, 0.1e-9), 3e-3, places=9)
+
+    def test_kick_window_sides(self):
+        print("held: a step after the window's end or before its start is no kick", flush=True)
+        wave = 1e-3 * (self.time >= 1.2e-9) + 2e-3 * (self.time >= 0.8e-9)
+        self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.15e-9, 0.1e-9), 0.0, places=12)
+        self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.25e-9, 0.25e-9), 3e-3, places=9)
+
+    def test_bad_waveforms_fail(self):
+        print("held: unordered, garbled, mismatched or too short waveforms and outside instants fail", flush=True)
+        with self.assertRaises(ValueError):
+            held.sample([0, 2e-9, 1e-9], [0, 1, 2], [0.5e-9])
+        with self.assertRaises(ValueError):
+            held.sample([0, 1e-9], [0, float("nan")], [0.5e-9])
+        with self.assertRaises(ValueError):
+            held.sample([0, 1e-9], [0, 1, 2], [0.5e-9])
+        with self.assertRaises(ValueError):
+            held.sample([0], [0], [0])
+        with self.assertRaises(ValueError):
+            held.sample(self.time, self.square, [5e-9])
+        with self.assertRaises(ValueError):
+            held.largest_kick(self.time, self.square, [0.1e-9], 0.15e-9, 0.1e-9)
 
 
 class Records(unittest.TestCase):
