@@ -233,3 +233,43 @@ def cap_mim_m3_1(cell, x0, y0, w, l):
     cuts(cell, "via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.4)
     top = rect(cell, "met4", x0, y0, x0 + w, y0 + l)
     return bottom, top
+
+
+def diffusion_string(cell, x0, y0, w, lengths, kind="n", source_drain=SOURCE_DRAIN, extend_top=0.13, extend_bottom=0.13):
+    """Several gates of their own lengths on one diffusion of width w, with contacted strips.
+
+    Returns the same fields as mos.
+    """
+    width = sum(lengths) + (len(lengths) + 1) * source_drain
+    diffusion = rect(cell, "diff", x0, y0, x0 + width, y0 + w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+    if kind == "p":
+        rect(cell, "nwell", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
+
+    half = CONTACT / 2
+    count = max(1, int(math.floor((w - 0.12 - CONTACT) / CONTACT_PITCH + 1e-6)) + 1)
+    span = (count - 1) * CONTACT_PITCH + CONTACT
+    bottom = y0 + (w - span) / 2
+    strips, gates = [], []
+    x = x0
+    for index in range(len(lengths) + 1):
+        centre = x + source_drain / 2
+        for j in range(count):
+            y = bottom + j * CONTACT_PITCH
+            rect(cell, "licon", centre - half, y, centre + half, y + CONTACT)
+        rect(cell, "li", centre - half, min(bottom - 0.08, y0 + w / 2 - 0.25), centre + half, max(bottom + span + 0.08, y0 + w / 2 + 0.25))
+        strips.append(snap(centre))
+        x += source_drain
+        if index < len(lengths):
+            rect(cell, "poly", x, y0 - extend_bottom, x + lengths[index], y0 + w + extend_top)
+            gates.append((snap(x), snap(x + lengths[index])))
+            x += lengths[index]
+    return {"strips": strips, "gates": gates, "diff": diffusion, "y0": snap(y0), "y1": snap(y0 + w)}
+
+
+def via1_narrow(cell, x, y):
+    """met1 to met2 pad of 0.26 by 0.32 um, for vertical met2 lines at a tight pitch."""
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    return rect(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)

@@ -1,0 +1,433 @@
+"""nwf_comparator slice layout"""
+import itertools
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sky130 as kit  # noqa: E402
+from sky130 import rect  # noqa: E402
+
+# device sizes: kind, total width, length and drawn fingers, as in the schematic
+DEVICES = {
+    "xmia": ("n", 9.2, 0.5, 2),
+    "xmra": ("n", 9.2, 0.5, 2),
+    "xmib": ("n", 9.2, 0.5, 2),
+    "xmrb": ("n", 9.2, 0.5, 2),
+    "xmta": ("n", 1.0, 0.6, 1),
+    "xmtb": ("n", 1.0, 0.6, 1),
+    "xmlt": ("n", 2.0, 0.15, 2),
+    "xmlp": ("n", 4.0, 0.3, 2),
+    "xmln": ("n", 4.0, 0.3, 2),
+    "xmcp": ("n", 1.0, 0.15, 1),
+    "xmcn": ("n", 1.0, 0.15, 1),
+    "xmpp": ("p", 1.0, 0.15, 1),
+    "xmpn": ("p", 1.0, 0.15, 1),
+    "xmrs": ("p", 0.5, 0.15, 1),
+    "xmrr": ("p", 0.5, 0.15, 1),
+    "xmrp": ("p", 0.5, 0.15, 1),
+    "xmrn": ("p", 0.5, 0.15, 1),
+    "xmsn": ("n", 0.5, 0.15, 1),
+    "xmsp": ("p", 1.0, 0.15, 1),
+    "xmtn": ("n", 0.5, 0.15, 1),
+    "xmtp": ("p", 1.0, 0.15, 1),
+    "xmq1": ("p", 2.0, 0.15, 1),
+    "xmq2": ("p", 2.0, 0.15, 1),
+    "xmq3": ("n", 0.5, 0.15, 1),
+    "xmq4": ("n", 0.5, 0.15, 1),
+    "xmb1": ("p", 2.0, 0.15, 1),
+    "xmb2": ("p", 2.0, 0.15, 1),
+    "xmb3": ("n", 0.5, 0.15, 1),
+    "xmb4": ("n", 0.5, 0.15, 1),
+}
+RESISTORS = {"xrlp": (1.41, 41.0), "xrln": (1.41, 41.0)}
+
+# latch diffusions from left to right, a strip net between every two gates; they mirror about the centre
+LATCH_N = [
+    ["qb", ("set", "xmb3"), "vssa", ("q", "xmb4"), "qb"],
+    ["set", ("setb", "xmsn"), "vssa"],
+    ["setb", ("resetb", "xmcp"), "xp"],
+    ["xp", ("pp", "xmlp"), "ls", ("pp", "xmlp"), "xp"],
+    ["ls", ("lat", "xmlt"), "vssa", ("lat", "xmlt"), "ls"],
+    ["xn", ("pn", "xmln"), "ls", ("pn", "xmln"), "xn"],
+    ["xn", ("setb", "xmcn"), "resetb"],
+    ["vssa", ("resetb", "xmtn"), "reset"],
+    ["q", ("qb", "xmq4"), "vssa", ("reset", "xmq3"), "q"],
+]
+LATCH_P = [
+    ["vdda", ("set", "xmb1"), "qbp", ("q", "xmb2"), "qb"],
+    ["set", ("setb", "xmsp"), "vdda"],
+    ["xp", ("lat", "xmrp"), "vdda", ("lat", "xmrs"), "setb"],
+    ["setb", ("resetb", "xmpp"), "vdda", ("setb", "xmpn"), "resetb"],
+    ["resetb", ("lat", "xmrr"), "vdda", ("lat", "xmrn"), "xn"],
+    ["vdda", ("resetb", "xmtp"), "reset"],
+    ["q", ("qb", "xmq2"), "qp", ("reset", "xmq1"), "vdda"],
+]
+INTERNAL = {"qp", "qbp"}
+
+# floorplan (um)
+LATCH_SOURCE_DRAIN = 0.65
+LATCH_GAP = 0.6
+TRACK_PITCH = 0.46
+RAIL_VSSA = (0.0, 0.49)
+N_TOP = 2.9
+TRACK_BOTTOM = 3.65
+QUAD_GAP = 2.0
+COLUMN_STEP = 0.27
+RESISTOR_PITCH = 1.9
+RESISTOR_BOTTOM = 1.9
+PP_Y = 1.2
+PN_Y = 2.55
+CONTACT_OFFSET = 0.275
+P_CONTACT_OFFSET = 0.32
+
+
+def finger_width(name):
+    kind, width, length, fingers = DEVICES[name]
+    return width / fingers
+
+
+def rotated(top, draw, x, y):
+    """Draw a device into a scratch cell and copy it into top turned by 90 degrees about (x, y)."""
+    scratch = gdstk.Cell("scratch")
+    info = draw(scratch)
+    for polygon in scratch.polygons:
+        turned = polygon.copy()
+        turned.rotate(math.pi / 2)
+        turned.translate(x, y)
+        top.add(turned)
+    return info
+
+
+def vertical_device(top, name_list, x_left, y_bottom, dummy=False):
+    """Place a horizontal-gate device column part; returns strip and gate centres in y."""
+    kind, width, length, fingers = DEVICES[name_list[0]]
+    finger = width / fingers
+    for name in name_list[1:]:
+        if (DEVICES[name][0], finger_width(name), DEVICES[name][2]) != (kind, finger, length):
+            raise ValueError(f"{name} differs from {name_list[0]} and cannot share its diffusion")
+    count = 1 if dummy else sum(DEVICES[name][3] for name in name_list)
+    info = rotated(top, lambda cell: kit.mos(cell, 0, 0, finger, length, nf=count, kind=kind, extend_top=0.45, extend_bottom=0.45, metal=True), x_left + finger, y_bottom)
+    strips = [y_bottom + value for value in info["strips"]]
+    gates = [y_bottom + (low + high) / 2 for low, high in info["gates"]]
+    top_edge = y_bottom + count * length + (count + 1) * kit.SOURCE_DRAIN
+    return {"strips": strips, "gates": gates, "left": x_left, "right": x_left + finger, "top": top_edge}
+
+
+def gate_tap(top, x, ys):
+    """Contact gates at one x and join them with li; returns the li line's box."""
+    for y in ys:
+        kit.poly_contact(top, x, y)
+    return rect(top, "li", x - 0.085, min(ys) - 0.085, x + 0.085, max(ys) + 0.085)
+
+
+def draw_quad_column(top, x_left, names, nets, gate_side):
+    """One column: tail, dummy, four input fingers in ABBA order, dummy; returns port points."""
+    # device rows from the bottom up
+    main_names = names["pair"]
+    finger = finger_width(main_names[0])
+    centre = x_left + finger / 2
+    tail_width = finger_width(names["tail"])
+    tail = vertical_device(top, [names["tail"]], centre - tail_width / 2, 0.9)
+    dummy_low = vertical_device(top, [main_names[0]], x_left, tail["top"] + COLUMN_STEP, dummy=True)
+    main = vertical_device(top, main_names, x_left, dummy_low["top"] + COLUMN_STEP)
+    dummy_high = vertical_device(top, [main_names[0]], x_left, main["top"] + COLUMN_STEP, dummy=True)
+
+    rect(top, "nsdm", x_left - 0.125, tail["strips"][0] - 0.27, x_left + finger + 0.125, dummy_high["top"] + 0.125)
+
+    # gates in ABBA order: outer fingers take the hold node, inner ones the tap
+    outer_x = x_left - CONTACT_OFFSET if gate_side == "left" else x_left + finger + CONTACT_OFFSET
+    inner_x = x_left + finger + CONTACT_OFFSET if gate_side == "left" else x_left - CONTACT_OFFSET
+    outer = gate_tap(top, outer_x, [main["gates"][0], main["gates"][3]])
+    inner = gate_tap(top, inner_x, [main["gates"][1], main["gates"][2]])
+    hold_point = (outer_x, (main["gates"][1] + main["gates"][2]) / 2)
+    tap_point = (inner_x, (main["gates"][1] + main["gates"][2]) / 2)
+    for x, y in (hold_point, tap_point):
+        kit.mcon(top, x, y)
+    del outer, inner
+
+    # dummies: gate, source and drain on li
+    for dummy in (dummy_low, dummy_high):
+        x = x_left - CONTACT_OFFSET
+        kit.poly_contact(top, x, dummy["gates"][0])
+        rect(top, "li", x - 0.165, dummy["strips"][0] - 0.085, x_left + 0.25, dummy["strips"][1] + 0.085)
+
+    # tail gate toward the other column
+    tail_x = tail["right"] + CONTACT_OFFSET if gate_side == "left" else tail["left"] - CONTACT_OFFSET
+    kit.poly_contact(top, tail_x, tail["gates"][0])
+    pre_pad = kit.mcon(top, tail_x, tail["gates"][0], vertical=False)
+
+    # straps over the column
+    straps = {
+        nets["left"]: centre - 1.6,
+        "vssa": centre - 0.3,
+        nets["source"]: centre + 0.3,
+        nets["right"]: centre + 1.6,
+    }
+    ends = {name: [] for name in straps}
+    strip_nets = [nets["outer"], nets["source"], nets["inner"], nets["source"], nets["outer"]]
+    for y, net in zip(main["strips"], strip_nets):
+        kit.via1(top, straps[net], y)
+        ends[net].append(y)
+    for dummy in (dummy_low, dummy_high):
+        for y in dummy["strips"]:
+            kit.via1(top, straps["vssa"], y)
+            ends["vssa"].append(y)
+    kit.via1(top, straps["vssa"], tail["strips"][0])
+    kit.via1(top, straps[nets["source"]], tail["strips"][1])
+    ends[nets["source"]].append(tail["strips"][1])
+    kit.via1(top, straps["vssa"], sum(RAIL_VSSA) / 2)
+    ends["vssa"] += [sum(RAIL_VSSA) / 2, tail["strips"][0]]
+    for net, rail_y in (("pp", PP_Y), ("pn", PN_Y)):
+        kit.via2(top, straps[net], rail_y)
+        ends[net].append(rail_y)
+    for net, x in straps.items():
+        rect(top, "met2", x - 0.07, min(ends[net]) - 0.16, x + 0.07, max(ends[net]) + 0.16)
+    return {"hold": hold_point, "tap": tap_point, "pre": pre_pad, "right": x_left + finger + CONTACT_OFFSET + 0.3, "top": dummy_high["top"]}
+
+
+def draw_resistors(top, x_left, rail_vdda):
+    """Two loads between two dummies, all the same way round; returns the pp and pn head points."""
+    width, length = RESISTORS["xrlp"]
+    if RESISTORS["xrln"] != (width, length):
+        raise ValueError("xrlp and xrln must match")
+    body_left = x_left + 2.0 + 0.08
+    bars = ["vssa", "pn", "pp", "vdda"]
+    heads = {}
+    for index, net in enumerate(bars):
+        y = RESISTOR_BOTTOM + index * RESISTOR_PITCH
+        heads[net] = kit.res_high_po(top, body_left, y, width, length)
+
+    # one implant and one marker over the four bars, because their gaps are under the minimum spacing
+    low_y = RESISTOR_BOTTOM - width / 2
+    high_y = RESISTOR_BOTTOM + (len(bars) - 1) * RESISTOR_PITCH + width / 2
+    ends = (body_left - 2.08, body_left + length + 2.08)
+    rect(top, "rpm", ends[0] - 0.2, low_y - 0.2, ends[1] + 0.2, high_y + 0.2)
+    rect(top, "psdm", ends[0] - 0.11, low_y - 0.11, ends[1] + 0.11, high_y + 0.11)
+
+    # dummies tie to their own rail at both ends, loads tie to vdda on the left
+    low, high = heads["vssa"], heads["vdda"]
+    for head in low:
+        rect(top, "met1", head[0], RAIL_VSSA[0], head[2], head[3])
+    for head in high:
+        rect(top, "met1", head[0], head[1], head[2], rail_vdda[1])
+    left = [heads[net][0] for net in ("pn", "pp", "vdda")]
+    rect(top, "met1", left[0][0], left[0][1], left[0][2], rail_vdda[1])
+
+    # loads to the met3 lines, pp from the head's left part, pn from its right part
+    points = {}
+    for net, rail_y, fraction in (("pp", PP_Y, 0.25), ("pn", PN_Y, 0.8)):
+        head = heads[net][1]
+        x = head[0] + fraction * (head[2] - head[0])
+        y = (head[1] + head[3]) / 2
+        kit.via1(top, x, y)
+        kit.via2(top, x, y)
+        rect(top, "met3", x - 0.15, min(y, rail_y) - 0.15, x + 0.15, max(y, rail_y) + 0.15)
+        points[net] = x
+    return points, heads["vdda"][1][2]
+
+
+def latch_terminals(top, strings, kind, x_start, edge_y, sense, gaps, rail_vdda_y=None):
+    """Draw one band of latch diffusions and return the terminals that need the channel."""
+    terminals, extent = [], []
+    x = x_start
+    for index, string in enumerate(strings):
+        gate_names = [item[1] for item in string[1::2]]
+        widths = {finger_width(name) for name in gate_names}
+        if len(widths) != 1:
+            raise ValueError(f"{gate_names} share a diffusion and need one width")
+        finger = widths.pop()
+        lengths = [DEVICES[name][2] for name in gate_names]
+        y0 = edge_y - finger if sense == "n" else edge_y
+        offset = CONTACT_OFFSET if sense == "n" else P_CONTACT_OFFSET
+        extend = offset + 0.14
+        info = kit.diffusion_string(
+            top, x, y0, finger, lengths, kind=kind, source_drain=LATCH_SOURCE_DRAIN,
+            extend_top=extend if sense == "n" else 0.13, extend_bottom=extend if sense == "p" else 0.13)
+        contact_y = edge_y + offset if sense == "n" else edge_y - offset
+        for strip_x, net in zip(info["strips"], string[0::2]):
+            if net in INTERNAL:
+                continue
+            if net in ("vssa", "vdda"):
+                rail_y = sum(RAIL_VSSA) / 2 if sense == "n" else rail_vdda_y
+                rect(top, "li", strip_x - 0.085, min(rail_y, y0), strip_x + 0.085, max(rail_y, y0 + finger))
+                continue
+            kit.mcon(top, strip_x, y0 + finger / 2)
+            terminals.append((net, strip_x, y0 + finger / 2))
+        for (low, high), (net, name) in zip(info["gates"], string[1::2]):
+            gate_x = (low + high) / 2
+            kit.poly_contact(top, gate_x, contact_y)
+            kit.mcon(top, gate_x, contact_y)
+            terminals.append((net, gate_x, contact_y))
+        extent.append(info["diff"])
+        if index < len(strings) - 1:
+            x = info["diff"][2] + gaps[index]
+    return terminals, extent
+
+
+def string_terminals(strings, x_start, gaps):
+    """Terminal x positions of a band of diffusions, without drawing it."""
+    terminals, x = [], x_start
+    for index, string in enumerate(strings):
+        gates = string[1::2]
+        for position, net in enumerate(string[0::2]):
+            if net not in INTERNAL | {"vssa", "vdda"}:
+                terminals.append((net, x + LATCH_SOURCE_DRAIN / 2, 0.0))
+            x += LATCH_SOURCE_DRAIN
+            if position < len(gates):
+                length = DEVICES[gates[position][1]][2]
+                if gates[position][0] not in ("pp", "pn"):
+                    terminals.append((gates[position][0], x + length / 2, 0.0))
+                x += length
+        if index < len(strings) - 1:
+            x += gaps[index]
+    return terminals, x - x_start
+
+
+def spread_gaps(lower, n_left, n_width):
+    """Find the narrowest mirrored gaps between the p diffusions that leave the channel loop-free."""
+    free = len(LATCH_P) // 2
+    steps = [round(LATCH_GAP + 0.2 * step, 2) for step in range(25)]
+    for choice in sorted(itertools.product(steps, repeat=free), key=lambda values: (sum(values), values)):
+        gaps = [choice[min(index, len(LATCH_P) - 2 - index)] for index in range(len(LATCH_P) - 1)]
+        _, width = string_terminals(LATCH_P, 0.0, gaps)
+        upper, _ = string_terminals(LATCH_P, n_left + (n_width - width) / 2, gaps)
+        try:
+            order_tracks(lower, upper)
+        except RuntimeError:
+            continue
+        return gaps, width
+    raise RuntimeError("no spacing of the p diffusions leaves the channel loop-free")
+
+
+def order_tracks(lower, upper):
+    """Order the channel's nets so that no rising line meets a falling one of another net."""
+    nets = sorted({net for net, _, _ in lower + upper})
+    below = {net: set() for net in nets}
+    for net_low, x_low, _ in lower:
+        for net_high, x_high, _ in upper:
+            if net_low != net_high and abs(x_low - x_high) < 0.5:
+                below[net_high].add(net_low)
+    order = []
+    while below:
+        free = sorted(net for net, needs in below.items() if not needs - set(order))
+        if not free:
+            raise RuntimeError(f"channel constraints form a loop among {sorted(below)}")
+        order.append(free[0])
+        del below[free[0]]
+    return order
+
+
+def build(path):
+    library = gdstk.Library("nwf_comparator")
+    top = library.new_cell("nwf_comparator")
+
+    # loads on the left
+    x = 0.4
+    track_count = len({net for string in LATCH_N + LATCH_P for net in string[0::2] if net not in INTERNAL | {"vssa", "vdda"}}
+                      | {item[0] for string in LATCH_N + LATCH_P for item in string[1::2]} - {"pp", "pn"})
+    p_contact = TRACK_BOTTOM + (track_count - 1) * TRACK_PITCH + 0.16 + 0.14 + 0.175
+    p_bottom = p_contact + P_CONTACT_OFFSET
+    p_top = p_bottom + max(finger_width(item[1]) for string in LATCH_P for item in string[1::2])
+    well_tap = (p_top + 0.3, p_top + 0.71)
+    rail_vdda_y = (well_tap[0] - 0.06, well_tap[1] + 0.04)
+    load_points, load_right = draw_resistors(top, x, rail_vdda_y)
+
+    # input pairs, pair A in one column and pair B in the next
+    quad_left = load_right + 2.4
+    finger = finger_width("xmia")
+    column_a = draw_quad_column(
+        top, quad_left,
+        {"pair": ["xmia", "xmra"], "tail": "xmta"},
+        {"outer": "pn", "inner": "pp", "source": "sa", "left": "pn", "right": "pp"}, "left")
+    column_b = draw_quad_column(
+        top, quad_left + finger + 2 * CONTACT_OFFSET + QUAD_GAP,
+        {"pair": ["xmib", "xmrb"], "tail": "xmtb"},
+        {"outer": "pp", "inner": "pn", "source": "sb", "left": "pp", "right": "pn"}, "right")
+    pre_a, pre_b = column_a["pre"], column_b["pre"]
+    pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
+
+    # latch bands, n below the channel and p above it
+    n_gaps = [LATCH_GAP] * len(LATCH_N)
+    channel_lower, n_width = string_terminals(LATCH_N, 0.0, n_gaps)
+    p_gaps, p_total = spread_gaps(channel_lower, 0.0, n_width)
+    latch_left = column_b["right"] + 1.5 + max(0.0, (p_total - n_width) / 2)
+    lower, n_boxes = latch_terminals(top, LATCH_N, "n", latch_left, N_TOP, "n", n_gaps)
+    p_left = latch_left + (n_width - p_total) / 2
+    upper, p_boxes = latch_terminals(top, LATCH_P, "p", p_left, p_bottom, "p", p_gaps, sum(well_tap) / 2)
+
+    # input pair gates go down to the met3 lines, the rest share the channel
+    rising = []
+    for net, x_point, y_point in lower:
+        if net in ("pp", "pn"):
+            rail_y = PP_Y if net == "pp" else PN_Y
+            kit.via1(top, x_point, y_point)
+            kit.via2(top, x_point, rail_y)
+            rect(top, "met2", x_point - 0.07, rail_y, x_point + 0.07, y_point)
+            load_points.setdefault(net + "_end", x_point)
+            load_points[net + "_end"] = max(load_points[net + "_end"], x_point)
+        else:
+            rising.append((net, x_point, y_point))
+    for net, rail_y in (("pp", PP_Y), ("pn", PN_Y)):
+        rect(top, "met3", load_points[net] - 0.15, rail_y - 0.15, load_points[net + "_end"] + 0.25, rail_y + 0.15)
+
+    order = order_tracks(rising, upper)
+    if len(order) > track_count:
+        raise RuntimeError("more channel nets than tracks")
+    track_y = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(order)}
+    span, landed = {}, {}
+    for net, x_point, y_point in rising + upper:
+        y = track_y[net]
+        kit.via1_narrow(top, x_point, y_point)
+        rect(top, "met2", x_point - 0.07, min(y, y_point), x_point + 0.07, max(y, y_point))
+
+        # lines of one net closer than a via pitch share one via on the track
+        near = [x for x in landed.setdefault(net, []) if abs(x - x_point) < 0.5]
+        if near:
+            rect(top, "met2", min(near[0], x_point) - 0.07, y - 0.16, max(near[0], x_point) + 0.07, y + 0.16)
+        else:
+            kit.via1_narrow(top, x_point, y)
+            landed[net].append(x_point)
+        low, high = span.get(net, (x_point, x_point))
+        span[net] = (min(low, x_point), max(high, x_point))
+    for net, (low, high) in span.items():
+        rect(top, "met1", low - 0.13, track_y[net] - 0.085, high + 0.13, track_y[net] + 0.085)
+
+    # well over the p band, ties and rails
+    right = max(n_boxes[-1][2], p_boxes[-1][2]) + 1.2
+    well_left = min(box[0] for box in p_boxes) - 0.6
+    well_right = max(box[2] for box in p_boxes) + 0.6
+    rect(top, "nwell", well_left, p_bottom - 0.3, well_right, rail_vdda_y[1] + 0.14)
+
+    # one implant over each band, so that no narrow implant gaps are left between diffusions
+    rect(top, "nsdm", n_boxes[0][0] - 0.125, min(box[1] for box in n_boxes) - 0.125, n_boxes[-1][2] + 0.125, N_TOP + 0.125)
+    rect(top, "psdm", p_boxes[0][0] - 0.125, p_bottom - 0.125, p_boxes[-1][2] + 0.125, p_top + 0.125)
+    kit.tap(top, well_left + 0.3, well_tap[0], well_right - 0.3, well_tap[1], "n")
+    kit.cuts(top, "mcon", well_left + 0.4, well_tap[0] + 0.05, well_right - 0.4, well_tap[1] - 0.05, kit.CONTACT, kit.MCON_PITCH)
+    kit.tap(top, 0.2, 0.04, right - 0.2, 0.45, "p")
+    kit.cuts(top, "mcon", 0.3, 0.09, right - 0.3, 0.4, kit.CONTACT, kit.MCON_PITCH)
+    vssa_rail = rect(top, "met1", 0.0, RAIL_VSSA[0], right, RAIL_VSSA[1])
+    vdda_rail = rect(top, "met1", 0.0, rail_vdda_y[0], right, rail_vdda_y[1])
+
+    # port labels on metal
+    kit.label(top, "vssa", "met1", 1.0, sum(RAIL_VSSA) / 2)
+    kit.label(top, "vdda", "met1", 1.0, sum(rail_vdda_y) / 2)
+    kit.label(top, "hp", "met1", *column_a["hold"])
+    kit.label(top, "tp", "met1", *column_a["tap"])
+    kit.label(top, "hn", "met1", *column_b["hold"])
+    kit.label(top, "tn", "met1", *column_b["tap"])
+    kit.label(top, "pre", "met1", (pre_line[0] + pre_line[2]) / 2, (pre_line[1] + pre_line[3]) / 2)
+    for net in ("lat", "q", "qb"):
+        low, high = span[net]
+        kit.label(top, net, "met1", high, track_y[net])
+    del vssa_rail, vdda_rail
+
+    library.write_gds(path)
+    width = right
+    print(f"nwf_comparator: {width:.2f} x {rail_vdda_y[1]:.2f} um, channel order {' '.join(order)}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/nwf_comparator.gds")
