@@ -23,9 +23,9 @@ xdut vinp vinn hp hn trk trkb vdda vssa nwf_bootstrap
 xloadp hp vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xloadn hn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* test current out of both hold nodes in the second track phase, after the boosted gates settle
-itestp hp vssa pulse(0 200u 8.6n 50p 50p 1.2n 10n)
-itestn hn vssa pulse(0 200u 8.6n 50p 50p 1.2n 10n)
+* test current out of both hold nodes late in the second track phase, switched on in every other run
+itestp hp vssa pulse(0 0 8.6n 50p 50p 1.3n 10n)
+itestn hn vssa pulse(0 0 8.6n 50p 50p 1.3n 10n)
 
 .control
 set num_threads=1
@@ -36,8 +36,13 @@ let levels[1] = 0.9125
 let levels[2] = 1.0
 let levels[3] = 1.0875
 let levels[4] = 1.175
+let currents = vector(2)
+let currents[1] = 200u
+let drops = vector(4)
 let worst = 0
 let failed = 0
+let run = 0
+let index = 0
 
 * step the input over the range, vinn mirrored about the common mode
 let k = 0
@@ -46,33 +51,47 @@ while k < 5
   let mirror = 2.0 - level
   alter vsigp dc = $&level
   alter vsign dc = $&mirror
-  tran 2p 9.9n
 
-  * read each switch's drop before and after the test current
-  let acrossp = v(vinp) - v(hp)
-  let acrossn = v(vinn) - v(hn)
+  * read each switch's drop without and then with the test current, at the same instant
+  * The boosted gate takes about a nanosecond to settle, so the drop is read 0.1 ns before
+  * trk falls and the run without current takes out what is still settling.
+  let run = 0
+  while run < 2
+    let amps = currents[run]
+    alter @itestp[pulse] = [ 0 $&amps 8.6n 50p 50p 1.3n 10n ]
+    alter @itestn[pulse] = [ 0 $&amps 8.6n 50p 50p 1.3n 10n ]
+    tran 2p 9.9n
+    let acrossp = v(vinp) - v(hp)
+    let acrossn = v(vinn) - v(hn)
+    let index = 2 * run
+    foreach side p n
+      let drop$side = -1e30
+      meas tran drop$side find across$side at=9.85n
+      if drop$side < -1e29
+        let failed = 1
+      end
+      let drops[index] = drop$side
+      let index = index + 1
+    end
+    let run = run + 1
+  end
+
+  * the on-resistance is the extra drop over the test current
   let pinp = level
   let pinn = mirror
+  let index = 0
   foreach side p n
-    let before = -1e30
-    let after = -1e30
-    meas tran before find across$side at=8.55n
-    meas tran after find across$side at=9.75n
-    if before < -1e29
+    let ron = (drops[index + 2] - drops[index]) / currents[1]
+    if ron > 0
+      if ron > worst
+        let worst = ron
+      end
+    else
       let failed = 1
-    end
-    if after < -1e29
-      let failed = 1
-    end
-    let ron = (after - before) / 200u
-    if ron <= 0
-      let failed = 1
-    end
-    if ron > worst
-      let worst = ron
     end
     let pin = pin$side
     echo "vin$side at $&pin V: on-resistance $&ron ohm"
+    let index = index + 1
   end
   let k = k + 1
 end
