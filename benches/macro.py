@@ -22,6 +22,8 @@ INPUT_EDGE = 100e-12
 READ_DELAY = 7.5e-9
 CAPTURE_DELAY = 2.5e-9
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.MULTILINE)
+SETTINGS = ("ci", "trtol1", "fine")
 
 
 def corner():
@@ -36,9 +38,31 @@ def vdd():
     return kit.corners()[corner()]["vdd"]
 
 
+def settings():
+    """Return the solver settings: ci, or trtol1 and fine for the accuracy references."""
+    chosen = os.environ.get("NWF_SETTINGS", "ci")
+    if chosen not in SETTINGS:
+        raise SystemExit(f"NWF_SETTINGS is {chosen}, expected one of {', '.join(SETTINGS)}")
+    return chosen
+
+
+def solver(logic):
+    """Return the control lines that set the solver for a deck with or without the logic."""
+    lines = ["set num_threads=1", "option klu"]
+    chosen = settings()
+    if chosen == "fine":
+        lines.append("option reltol=1e-4")
+
+    # ngspice drops trtol to 1 for any XSPICE device, which costs 2.5 times the timepoints
+    if logic and chosen == "ci":
+        lines.append("set xtrtol=7")
+    return lines
+
+
 def run_folder(name):
     """Return a fresh folder for one run, under sign-off's own folder where there is one."""
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sim" / "macro" / corner()))
+    suffix = "" if settings() == "ci" else f"-{settings()}"
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "sim" / "macro" / (corner() + suffix)))
     folder = base / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder
@@ -102,7 +126,7 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
     the logic, the comparators' outputs are read instead, in the same cycle at the capture edge.
     inputs, if given, are source lines for inp_source and inn_source in place of the levels.
     """
-    cycles = len(levels_lsb) + 2 if cycles is None else cycles
+    cycles = len(levels_lsb) + 1 if cycles is None else cycles
     reads = range(len(levels_lsb)) if reads is None else reads
     deck = "natwakeflash macro transient\n" + circuit(logic)
     deck += f".param trim_code={trim_code}\n"
@@ -114,7 +138,7 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
     deck += extra
     stop = edge(cycles) + 1e-9
 
-    lines = [".control", "set num_threads=1", "option klu"] + reading(reads, logic, save, stop) + list(measure)
+    lines = [".control"] + solver(logic) + reading(reads, logic, save, stop) + list(measure)
     lines += [".endc", ".end", ""]
     deck += "\n".join(lines)
 
@@ -144,13 +168,16 @@ def reading(reads, logic, save, stop):
 def run(name, deck):
     """Run one deck in its own folder and return the measures it printed."""
     folder = run_folder(name)
-    (folder / "run.sp").write_text(deck)
+    (folder / "run.sp").write_text(deck.replace("\n.endc", "\nrusage all\n.endc", 1))
     print(f"{name}: ngspice in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE) or "failed!" in log:
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    elapsed = ELAPSED.search(log)
+    if elapsed:
+        print(f"{name}: {float(elapsed.group(1)):.0f} s", flush=True)
     measures = {}
     for line in log.splitlines():
         match = MEASURE.match(line.strip())

@@ -8,12 +8,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
-from measure.wake import wake_cycle  # noqa: E402
+from measure.wake import valid_cycle, wake_cycle  # noqa: E402
 
 # code centres 29, 24, 16, 7 and 2, visited in turn, one a cycle
 LEVELS_LSB = (13.5, 8.5, 0.5, -8.5, -13.5)
-SLEEP_CYCLES = 4
-AWAKE_NS = 300
+SLEEP_CYCLES = 2
+AWAKE_CYCLES = 24
+REFERENCE_WARM_UP = 4
+REFERENCE_ROUNDS = 2
 PD_FALL = macro.edge(SLEEP_CYCLES) - 1.3e-9
 
 
@@ -29,45 +31,62 @@ def wake_time(samples, settled, pd_fall):
     return macro.edge(wake_cycle(samples, settled) + 1) - pd_fall
 
 
+def settled_codes(extra):
+    """Return each level's code from a short run that starts awake with the ladder at its operating point."""
+    cycles = REFERENCE_WARM_UP + REFERENCE_ROUNDS * len(LEVELS_LSB)
+    levels = [LEVELS_LSB[cycle % len(LEVELS_LSB)] for cycle in range(cycles)]
+    reads = range(REFERENCE_WARM_UP, cycles)
+    print(f"wake: settled reference, {cycles} cycles awake", flush=True)
+    measures = macro.transient("settled", levels, reads=reads, extra=extra)
+    found = macro.codes(measures, reads)
+
+    # every round must give the same code at each level
+    settled = {}
+    for level in LEVELS_LSB:
+        codes = [code for cycle, (code, _) in zip(reads, found) if levels[cycle] == level]
+        if len(set(codes)) != 1:
+            raise SystemExit(f"wake: level {level} LSB reads {codes} in the settled reference")
+        settled[level] = codes[0]
+        print(f"wake: level {level:+.1f} LSB settles at code {settled[level]}", flush=True)
+    return settled
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extra-tap-cap", help="bench-only capacitance added on every tap, such as 4p")
     args = parser.parse_args()
-
-    # hold pd high, release it between edges and stay awake past 300 ns
-    cycles = SLEEP_CYCLES + int(AWAKE_NS / 5) + 2 * len(LEVELS_LSB)
-    levels = [LEVELS_LSB[cycle % len(LEVELS_LSB)] for cycle in range(cycles)]
-    vdd = macro.vdd()
-    pd_points = [(0, vdd), (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
     extra = ""
     if args.extra_tap_cap:
         extra = "".join(f"cextra{k} xmacro.xcore.t{k} 0 {args.extra_tap_cap}\n" for k in range(1, 32))
-    print(f"wake: {cycles} cycles, pd falls at {PD_FALL * 1e9:.2f} ns", flush=True)
-    measures = macro.transient("wake", levels, pd_points=pd_points, cycles=cycles + 2, extra=extra)
-    found = macro.codes(measures, range(cycles))
+    settled = settled_codes(extra)
 
-    # settle each level on its last two samples, which must agree
+    # start asleep from the operating point, so the taps rest at refn, and release pd between edges
+    cycles = SLEEP_CYCLES + AWAKE_CYCLES
+    levels = [LEVELS_LSB[cycle % len(LEVELS_LSB)] for cycle in range(cycles)]
+    vdd = macro.vdd()
+    pd_points = [(0, vdd), (PD_FALL - 50e-12, vdd), (PD_FALL + 50e-12, 0)]
+    print(f"wake: {cycles} cycles, pd falls at {PD_FALL * 1e9:.2f} ns", flush=True)
+    measures = macro.transient("wake", levels, pd_points=pd_points, extra=extra)
+    found = macro.codes(measures, range(cycles))
     samples = [(cycle, levels[cycle], code) for cycle, (code, _) in enumerate(found) if cycle >= SLEEP_CYCLES]
-    settled = {}
-    for level in LEVELS_LSB:
-        tail = [code for cycle, lev, code in samples if lev == level][-2:]
-        if macro.edge(cycles - 2 * len(LEVELS_LSB)) - PD_FALL < AWAKE_NS * 1e-9:
-            raise SystemExit("wake: the run is shorter than 300 ns awake")
-        if abs(tail[0] - tail[1]) > 0:
-            raise SystemExit(f"wake: level {level} LSB has not settled, last codes {tail}")
-        settled[level] = tail[-1]
-        print(f"wake: level {level:+.1f} LSB settles at code {settled[level]}", flush=True)
 
     # time each level as if its codes were the only ones checked, then all together
     for level in LEVELS_LSB:
         own = [(cycle, lev, code if lev == level else settled[lev]) for cycle, lev, code in samples]
         print(f"wake_{level_name(level)}_ns = {wake_time(own, settled, PD_FALL) * 1e9:.2f}")
-    valid = [cycle for cycle, (_, flag) in enumerate(found) if flag and cycle >= SLEEP_CYCLES]
-    if valid:
-        print(f"valid_ns = {(macro.edge(valid[0] + 1) - PD_FALL) * 1e9:.2f}")
-    else:
-        print("wake: valid never rose", flush=True)
-    print(f"wake_ns = {wake_time(samples, settled, PD_FALL) * 1e9:.2f}")
+    wake_ns = wake_time(samples, settled, PD_FALL) * 1e9
+
+    # valid is read as a level, so an unknown output fails
+    try:
+        first = valid_cycle([(cycle, measures[f"c{cycle}v"]) for cycle in range(cycles)], vdd)
+    except ValueError as error:
+        raise SystemExit(f"wake: {error}") from None
+    if first < SLEEP_CYCLES:
+        raise SystemExit(f"wake: valid is high at sample {first}, before pd falls")
+    valid_ns = (macro.edge(first + 1) - PD_FALL) * 1e9
+    print(f"valid_ns = {valid_ns:.2f}")
+    print(f"valid_after_wake_ns = {valid_ns - wake_ns:.2f}")
+    print(f"wake_ns = {wake_ns:.2f}")
 
 
 if __name__ == "__main__":

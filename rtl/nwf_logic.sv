@@ -1,10 +1,10 @@
 // natwakeflash output logic
 `timescale 1ps / 1ps
 
-// WAKE_CYCLES counts from the reset release, two clocks after pd falls, so valid rises 20
-// clocks after a wake, the most the specification allows, until the wake bench has set it
+// valid rises at the (WAKE_CYCLES + 3)th rising clk edge after pd falls, one edge after the
+// slowest corner's wake-up in the wake bench (the 12th edge at ss_m20C_1v70, on the schematic)
 module nwf_logic #(
-    parameter int WAKE_CYCLES = 17
+    parameter int WAKE_CYCLES = 10
 ) (
     input  logic        clk,
     input  logic        pd,

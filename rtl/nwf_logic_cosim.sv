@@ -3,9 +3,7 @@
 
 // ngspice's Icarus shim keeps each port in one 32-bit word, so the 33 inputs come as three
 // ports, in the order of the bridge list (pd, clk, therm31 down to therm1)
-module nwf_logic_cosim #(
-    parameter int WAKE_CYCLES = 17
-) (
+module nwf_logic_cosim (
     input  logic        pd,
     input  logic        clk,
     input  logic [31:1] therm,
@@ -17,7 +15,7 @@ module nwf_logic_cosim #(
     wire pd_late;
     assign #1 pd_late = pd;
 
-    nwf_logic #(.WAKE_CYCLES(WAKE_CYCLES)) logic_core (
+    nwf_logic logic_core (
         .clk  (clk),
         .pd   (pd_late),
         .therm(therm),

@@ -13,7 +13,9 @@ alogic_in [sleep clkl therm31 therm30 therm29 therm28 therm27 therm26 therm25 th
 alogic [dsleep dclkl dtherm31 dtherm30 dtherm29 dtherm28 dtherm27 dtherm26 dtherm25 dtherm24 dtherm23 dtherm22 dtherm21 dtherm20 dtherm19 dtherm18 dtherm17 dtherm16 dtherm15 dtherm14 dtherm13 dtherm12 dtherm11 dtherm10 dtherm9 dtherm8 dtherm7 dtherm6 dtherm5 dtherm4 dtherm3 dtherm2 dtherm1]
 + [dvalid ddout4 ddout3 ddout2 ddout1 ddout0] nwf_logic_rtl
 alogic_out [dvalid ddout4 ddout3 ddout2 ddout1 ddout0] [valid dout4 dout3 dout2 dout1 dout0] nwf_logic_out
-.model nwf_logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=30p fall_delay=30p
+* one threshold at half the supply, because a level between in_low and in_high is unknown and
+* a clock edge through it would clock the logic twice (0 to x, then x to 1)
+.model nwf_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=30p fall_delay=30p
 .model nwf_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nwf_logic.vvp"]
 .model nwf_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 
