@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check
+.PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check noise
 
 all: rtl cells layout tables
 
@@ -53,6 +53,12 @@ typical: rtl cells
 
 signoff: rtl cells layout
 	signoff run $(CONFIG)
+
+# preamp noise estimate at every corner, printed and not judged
+CORNERS := tt_27C_1v80 ss_m20C_1v70 ss_85C_1v70 ff_85C_1v90
+
+noise:
+	for corner in $(CORNERS); do $(PYTHON) tools/simulate.py benches/noise.sp --corner $$corner || exit 1; done
 
 pending:
 	cat signoff/pending
