@@ -37,6 +37,7 @@ CAPACITORS = {
 }
 
 TRACK = 0.32
+PITCH = 0.6
 PAD = 0.5
 BAR = 0.27
 BAR_GAP = 0.2
@@ -124,98 +125,122 @@ def strip_end(shape, side):
     return shape["y1"] - 0.3 if side == "top" else shape["y0"] + 0.3
 
 
+def finger(name):
+    """Return the finger width of a device in the table."""
+    kind, width, length, fingers = DEVICES[name]
+    return width / fingers
+
+
+def channel(bottom, nets):
+    """Stack met2 tracks upwards from bottom, one net a track."""
+    return {net: sky.snap(bottom + index * PITCH) for index, net in enumerate(nets)}
+
+
 def draw_half(cell):
     """Draw the positive side above the centre line; the negative side is its mirror."""
     half = Layout(cell)
 
-    # channel tracks, each on met2
-    c1 = {"vssa": 6.6, "botp": 7.2, "offp": 7.8, "pgatep": 8.4, "vdda": 9.0, "vinp": 9.6, "hp": 10.2}
-    c2 = {"gatep": 17.7, "pgatep": 18.3, "vdda": 18.9}
-    c3 = {"topp": 24.6}
-    y1, y2, y3 = 2.0, 10.9, 19.9
-
     # first row: clocked switches, gates towards the centre line
+    y1 = 2.0
     rst = half.device("xrst", 1.0, y1)
-    off = half.device("xoff", 2.6, y1)
-    kick = half.device("xkick", 4.9, y1)
-    pgp = half.device("xpgp", 6.4, y1)
+    off = half.device("xoff", rst["diff"][2] + 0.9, y1)
+    lim_fingers = DEVICES["xlim"][3]
+    lim_x = off["strips"][1] - sky.SOURCE_DRAIN / 2 - (lim_fingers // 2) * (DEVICES["xlim"][2] + sky.SOURCE_DRAIN)
+    lim_last = lim_x + sky.SOURCE_DRAIN / 2 + lim_fingers * (DEVICES["xlim"][2] + sky.SOURCE_DRAIN)
+    kick = half.device("xkick", max(off["diff"][2] + 1.15, lim_last - 0.2), y1)
+    pgp = half.device("xpgp", kick["diff"][2] + 0.97, y1)
     half.rect("poly", kick["pad"][0], y1 - BAR_GAP - BAR, pgp["gates"][0][1], y1 - BAR_GAP)
-    half.rect("nwell", 6.22, 1.82, 7.41, 5.48)
-    sky.tap(cell, pgp["strips"][1] - 0.215, 4.8, pgp["strips"][1] + 0.215, 5.3, "n")
-    sky.mcon(cell, pgp["strips"][1], 5.05)
 
+    # tie the pass-gate pull-up's well to vdda
+    well_top = pgp["y1"] + 1.48
+    half.rect("nwell", pgp["diff"][0] - 0.18, y1 - 0.18, pgp["diff"][2] + 0.45, well_top)
+    sky.tap(cell, pgp["strips"][1] - 0.215, well_top - 0.68, pgp["strips"][1] + 0.215, well_top - 0.18, "n")
+    sky.mcon(cell, pgp["strips"][1], well_top - 0.43)
+
+    # first channel, between the first and second rows
+    c1 = channel(max(rst["y1"], off["y1"], kick["y1"], well_top) + 0.6,
+                 ["vssa", "botp", "offp", "pgatep", "vdda", "vinp", "hp"])
     top = strip_end(rst, "top")
     half.drop("vssa", rst["strips"][0], top, c1["vssa"])
     half.drop("botp", rst["strips"][1], top, c1["botp"])
-    half.drop("vssa", off["strips"][0], top, c1["vssa"])
-    half.drop("offp", off["strips"][1], top, c1["offp"])
-    half.drop("vssa", off["strips"][2], top, c1["vssa"])
+    for index, x in enumerate(off["strips"]):
+        half.drop("offp" if index % 2 else "vssa", x, strip_end(off, "top"), c1["offp" if index % 2 else "vssa"])
     half.drop("botp", kick["strips"][0], strip_end(kick, "top"), c1["botp"])
     half.drop("pgatep", kick["strips"][1], strip_end(kick, "top"), c1["pgatep"])
     half.drop("pgatep", pgp["strips"][0], strip_end(pgp, "top"), c1["pgatep"])
     half.drop("vdda", pgp["strips"][1], strip_end(pgp, "top"), c1["vdda"])
 
-    # substrate ties under the ground track
-    for x in (2.17, 4.2):
+    # tie the substrate under the ground track
+    for x in ((rst["diff"][2] + off["diff"][0]) / 2, (off["diff"][2] + kick["pad"][0]) / 2):
         half.ptap(x, c1["vssa"])
         half.reach("vssa", c1["vssa"], x)
 
     # second row: limiter, switch and bottom-plate switches, gates away from the centre line
-    lim = half.device("xlim", 1.28, y2, gate="bottom", pad="left")
-    sw = half.device("xsw", 5.75, y2, gate="top", pad="right")
-    bot = half.device("xbot", 10.6, y2, gate="top", pad="right")
-    pgn = half.device("xpgn", 12.3, y2, gate="top", pad="right")
+    y2 = c1["hp"] + 0.7
+    lim = half.device("xlim", lim_x, y2, gate="bottom", pad="left")
+    sw = half.device("xsw", lim["diff"][2] + 0.66, y2, gate="top", pad="right")
+    bot = half.device("xbot", sw["diff"][2] + 1.05, y2, gate="top", pad="right")
+    pgn = half.device("xpgn", bot["diff"][2] + 0.97, y2, gate="top", pad="right")
 
     half.drop("vdda", lim["pad"][0], lim["pad"][1], c1["vdda"], 0.29)
-    bottom = strip_end(lim, "bottom")
-    for index, x in enumerate(lim["strips"]):
-        if index % 2 == 0:
-            half.drop("offp", x, bottom, c1["offp"])
-        else:
-            half.drop("gatep", x, strip_end(lim, "top"), c2["gatep"])
     for index, x in enumerate(sw["strips"]):
-        half.drop("vinp" if index % 2 == 0 else "hp", x, strip_end(sw, "bottom"), c1["vinp" if index % 2 == 0 else "hp"])
+        net = "hp" if index % 2 else "vinp"
+        half.drop(net, x, strip_end(sw, "bottom"), c1[net])
     half.drop("vinp", bot["strips"][0], strip_end(bot, "bottom"), c1["vinp"])
     half.drop("botp", bot["strips"][1], strip_end(bot, "bottom"), c1["botp"])
     half.drop("botp", pgn["strips"][0], strip_end(pgn, "bottom"), c1["botp"])
     half.drop("pgatep", pgn["strips"][1], strip_end(pgn, "bottom"), c1["pgatep"])
+
+    # second channel, on the gate side of the second row
+    c2 = channel(max(sw["y1"], lim["y1"]) + 0.8, ["gatep", "pgatep", "vdda"])
+    for index, x in enumerate(lim["strips"]):
+        if index % 2:
+            half.drop("gatep", x, strip_end(lim, "top"), c2["gatep"])
+        else:
+            half.drop("offp", x, strip_end(lim, "bottom"), c1["offp"])
     for shape in (sw, bot, pgn):
         half.drop("gatep", shape["pad"][0], shape["pad"][1], c2["gatep"], 0.29)
 
     # third row: boost charge and pass devices in their own well on topp
+    y3 = c2["vdda"] + 1.0
     chg = half.device("xchg", 2.0, y3, gate="bottom", pad="left", shift=0.2)
-    on = half.device("xon", 5.0, y3, gate="bottom", pad="left")
-    half.rect("nwell", 1.82, y3 - 0.18, 6.6, 25.0)
+    on = half.device("xon", chg["diff"][2] + 0.83, y3, gate="bottom", pad="left")
+    c3 = channel(max(chg["y1"], on["y1"]) + 0.7, ["topp"])
+    half.rect("nwell", chg["diff"][0] - 0.18, y3 - 0.18, on["strips"][-1] + 0.52, c3["topp"] + 0.4)
+    sky.tap(cell, on["strips"][-1] - 0.215, c3["topp"] - 0.4, on["strips"][-1] + 0.215, c3["topp"], "n")
+    sky.mcon(cell, on["strips"][-1], c3["topp"] - 0.2)
+
     half.drop("gatep", chg["pad"][0], chg["pad"][1], c2["gatep"], 0.29)
     half.drop("pgatep", on["pad"][0], on["pad"][1], c2["pgatep"], 0.29)
     for index, x in enumerate(chg["strips"]):
-        if index % 2 == 0:
-            half.drop("topp", x, strip_end(chg, "bottom"), c3["topp"])
-        else:
+        if index % 2:
             half.drop("vdda", x, strip_end(chg, "bottom"), c2["vdda"])
-    half.drop("topp", on["strips"][0], strip_end(on, "bottom"), c3["topp"])
-    half.drop("gatep", on["strips"][1], strip_end(on, "bottom"), c2["gatep"])
-    half.drop("topp", on["strips"][2], strip_end(on, "bottom"), c3["topp"])
-    sky.tap(cell, on["strips"][2] - 0.215, 24.2, on["strips"][2] + 0.215, 24.6, "n")
-    sky.mcon(cell, on["strips"][2], 24.4)
+        else:
+            half.drop("topp", x, strip_end(chg, "bottom"), c3["topp"])
+    for index, x in enumerate(on["strips"]):
+        if index % 2:
+            half.drop("gatep", x, strip_end(on, "bottom"), c2["gatep"])
+        else:
+            half.drop("topp", x, strip_end(on, "bottom"), c3["topp"])
 
-    # links between the channels, and straps across the centre line to the mirror
-    links = {"pgatep": 14.2, "vdda": 14.8, "vssa": 15.4}
+    # link the channels, and strap the supplies across the centre line to the mirror
+    right = pgn["pad"][0] + 0.72
+    links = {"pgatep": right, "vdda": right + 0.6, "vssa": right + 1.2}
     half.drop("pgatep", links["pgatep"], c2["pgatep"], c1["pgatep"])
     half.drop("pgatep", links["pgatep"], c2["pgatep"], c2["pgatep"])
     half.drop("vdda", links["vdda"], 0.0, c1["vdda"])
     half.drop("vdda", links["vdda"], c1["vdda"], c2["vdda"])
     half.drop("vssa", links["vssa"], 0.0, c1["vssa"])
 
-    # clock branches down to the centre line
+    # run the clock branches down to the centre line
     for shape in (rst, off, kick):
         half.wire("met1", shape["pad"][0], 0.0, shape["pad"][0], shape["pad"][1], 0.29)
 
     # compensation capacitor near the centre line, its bottom plate on hp
     cmp_w, cmp_l = CAPACITORS["xcmp"]
-    cmp_x, cmp_y = 8.3, 0.9
+    cmp_x, cmp_y = pgp["diff"][2] + 1.14, 0.9
     sky.cap_mim_m3_1(cell, cmp_x, cmp_y, cmp_w, cmp_l)
-    hp_x = cmp_x + cmp_w / 2
+    hp_x = sky.snap(cmp_x + cmp_w / 2)
     half.wire("met3", hp_x, cmp_y + cmp_l, hp_x, c1["hp"], PAD)
     sky.via2(cell, hp_x, c1["hp"])
     half.reach("hp", c1["hp"], hp_x)
@@ -223,22 +248,24 @@ def draw_half(cell):
 
     # boost capacitor beside the rows: bottom plate (met3) on topp, top plate (met4) on botp
     boost_w, boost_l = CAPACITORS["xcb"]
-    boost_x, boost_y = 17.0, 1.0
+    boost_x, boost_y = links["vssa"] + 1.6, 1.0
     sky.cap_mim_m3_1(cell, boost_x, boost_y, boost_w, boost_l)
     topp_x = boost_x - 1.0
-    half.wire("met3", topp_x, c3["topp"], boost_x, c3["topp"], PAD)
-    sky.via2(cell, topp_x, c3["topp"])
+    join_y = min(c3["topp"], boost_y + boost_l - 1.0)
+    half.wire("met2", topp_x, c3["topp"], topp_x, join_y, TRACK)
+    sky.via2(cell, topp_x, join_y)
+    half.wire("met3", topp_x, join_y, boost_x + 1.0, join_y, PAD)
     half.reach("topp", c3["topp"], topp_x)
-    botp_x = 14.9
+    botp_x = links["vdda"] + 0.1
     sky.via2(cell, botp_x, c1["botp"])
     sky.via3(cell, botp_x, c1["botp"])
     half.wire("met4", botp_x, c1["botp"], boost_x + 1.0, c1["botp"], PAD)
     half.reach("botp", c1["botp"], botp_x)
 
-    half.tracks(c1)
-    half.tracks(c2)
-    half.tracks(c3)
-    return {"vinp": (half.spans[("vinp", c1["vinp"])][0], c1["vinp"]), "hp": (half.spans[("hp", c1["hp"])][0], c1["hp"]),
+    for rows in (c1, c2, c3):
+        half.tracks(rows)
+    return {"vinp": (half.spans[("vinp", c1["vinp"])][0], c1["vinp"]),
+            "hp": (half.spans[("hp", c1["hp"])][0], c1["hp"]),
             "vdda": (links["vdda"], c2["vdda"]), "vssa": (links["vssa"], c1["vssa"]),
             "clock_x": {"hold_late": rst["pad"][0], "trkb": off["pad"][0], "trk": kick["pad"][0], "hold_comp": hp_x},
             "c1": c1}
