@@ -44,33 +44,41 @@ DEVICES = {
 }
 RESISTORS = {"xrlp": (1.41, 41.0), "xrln": (1.41, 41.0)}
 
-# latch diffusions from left to right, a strip net between every two gates; they mirror about the centre
+# left half of the latch from the outside in, a strip net between every two gates; the SR latch
+# sits next to the centre line to keep q and qb short, and the right half is the mirror image
+# of the left with every net and device swapped for its partner
 LATCH_N = [
-    ["qb", ("set", "xmb3"), "vssa", ("q", "xmb4"), "qb"],
-    ["set", ("setb", "xmsn"), "vssa"],
-    ["setb", ("resetb", "xmcp"), "xp"],
+    ["vssa", ("lat", "xmlt"), "ls"],
     ["xp", ("pp", "xmlp"), "ls", ("pp", "xmlp"), "xp"],
-    ["ls", ("lat", "xmlt"), "vssa", ("lat", "xmlt"), "ls"],
-    ["xn", ("pn", "xmln"), "ls", ("pn", "xmln"), "xn"],
-    ["xn", ("setb", "xmcn"), "resetb"],
-    ["vssa", ("resetb", "xmtn"), "reset"],
-    ["q", ("qb", "xmq4"), "vssa", ("reset", "xmq3"), "q"],
+    ["xp", ("resetb", "xmcp"), "setb"],
+    ["vssa", ("setb", "xmsn"), "set"],
+    ["qb", ("q", "xmb4"), "vssa", ("set", "xmb3"), "qb"],
 ]
 LATCH_P = [
-    ["vdda", ("set", "xmb1"), "qbp", ("q", "xmb2"), "qb"],
-    ["set", ("setb", "xmsp"), "vdda"],
-    ["xp", ("lat", "xmrp"), "vdda", ("lat", "xmrs"), "setb"],
-    ["setb", ("resetb", "xmpp"), "vdda", ("setb", "xmpn"), "resetb"],
-    ["resetb", ("lat", "xmrr"), "vdda", ("lat", "xmrn"), "xn"],
-    ["vdda", ("resetb", "xmtp"), "reset"],
-    ["q", ("qb", "xmq2"), "qp", ("reset", "xmq1"), "vdda"],
+    ["vdda", ("resetb", "xmpp"), "setb"],
+    ["setb", ("lat", "xmrs"), "vdda", ("lat", "xmrp"), "xp"],
+    ["vdda", ("setb", "xmsp"), "set"],
+    ["qb", ("q", "xmb2"), "qbp", ("set", "xmb1"), "vdda"],
 ]
+MIRROR_DEVICES = {
+    "xmb3": "xmq3", "xmb4": "xmq4", "xmsn": "xmtn", "xmcp": "xmcn", "xmlp": "xmln", "xmlt": "xmlt",
+    "xmb1": "xmq1", "xmb2": "xmq2", "xmsp": "xmtp", "xmrp": "xmrn", "xmrs": "xmrr", "xmpp": "xmpn",
+}
+# cross-coupled nets change track at the centre line: (net, partner) with the x offsets of the crossing
+CROSSINGS = {("setb", "resetb"): (0.35, 0.95), ("q", "qb"): (1.45, 2.05)}
+CENTRE_NETS = {"lat", "ls"}
+# penalties for neighbouring tracks
+QUIET = {
+    frozenset(("lat", "setb")): 10, frozenset(("lat", "resetb")): 10, frozenset(("lat", "xp")): 5,
+    frozenset(("ls", "setb")): 2, frozenset(("ls", "resetb")): 2, frozenset(("set", "setb")): 1,
+}
 INTERNAL = {"qp", "qbp"}
 
 # floorplan (um)
 LATCH_SOURCE_DRAIN = 0.65
 LATCH_GAP = 0.6
-TRACK_PITCH = 0.46
+CENTRE_GAP = 4.6
+TRACK_PITCH = 0.55
 RAIL_VSSA = (0.0, 0.49)
 N_TOP = 2.9
 TRACK_BOTTOM = 3.65
@@ -286,38 +294,134 @@ def string_terminals(strings, x_start, gaps):
     return terminals, x - x_start
 
 
-def spread_gaps(lower, n_left, n_width):
-    """Find the narrowest mirrored gaps between the p diffusions that leave the channel loop-free."""
-    free = len(LATCH_P) // 2
-    steps = [round(LATCH_GAP + 0.2 * step, 2) for step in range(25)]
-    for choice in sorted(itertools.product(steps, repeat=free), key=lambda values: (sum(values), values)):
-        gaps = [choice[min(index, len(LATCH_P) - 2 - index)] for index in range(len(LATCH_P) - 1)]
+def spread_gaps(lower):
+    """Find the narrowest gaps and inward shift of the p diffusions that leave the channel routable."""
+    free = len(LATCH_P) - 1
+    steps = [round(LATCH_GAP + 0.2 * step, 2) for step in range(13)]
+    shifts = [round(0.2 * step, 2) for step in range(11)]
+    choices = itertools.product(shifts, itertools.product(steps, repeat=free))
+    for shift, gaps in sorted(choices, key=lambda choice: (choice[0] + sum(choice[1]), choice)):
         _, width = string_terminals(LATCH_P, 0.0, gaps)
-        upper, _ = string_terminals(LATCH_P, n_left + (n_width - width) / 2, gaps)
+        upper, _ = string_terminals(LATCH_P, -CENTRE_GAP / 2 - shift - width, gaps)
         try:
             order_tracks(lower, upper)
         except RuntimeError:
             continue
-        return gaps, width
-    raise RuntimeError("no spacing of the p diffusions leaves the channel loop-free")
+        return list(gaps), width, shift
+    raise RuntimeError("no spacing of the p diffusions leaves the channel routable")
 
 
 def order_tracks(lower, upper):
-    """Order the channel's nets so that no rising line meets a falling one of another net."""
+    """Order the channel's nets so that no rising line meets a falling one of another net.
+
+    Each cross-coupled pair takes two neighbouring tracks, so that its crossing at the centre
+    line passes over no other track.
+    """
     nets = sorted({net for net, _, _ in lower + upper})
-    below = {net: set() for net in nets}
+    below = set()
     for net_low, x_low, _ in lower:
         for net_high, x_high, _ in upper:
             if net_low != net_high and abs(x_low - x_high) < 0.5:
-                below[net_high].add(net_low)
-    order = []
-    while below:
-        free = sorted(net for net, needs in below.items() if not needs - set(order))
+                below.add((net_low, net_high))
+    paired = {net for pair in CROSSINGS for net in pair}
+    remaining = set(nets)
+    while remaining:
+        free = [net for net in remaining if not any(high == net and low in remaining for low, high in below)]
         if not free:
-            raise RuntimeError(f"channel constraints form a loop among {sorted(below)}")
-        order.append(free[0])
-        del below[free[0]]
-    return order
+            raise RuntimeError("channel constraints form a loop")
+        remaining -= set(free)
+    units = [list(pair) for pair in CROSSINGS] + [[net] for net in nets if net not in paired]
+    best = None
+    for arrangement in itertools.permutations(units):
+        for flips in itertools.product((False, True), repeat=len(CROSSINGS)):
+            order = []
+            for unit in arrangement:
+                if len(unit) == 2 and flips[[list(pair) for pair in CROSSINGS].index(unit)]:
+                    order += unit[::-1]
+                else:
+                    order += unit
+            position = {net: index for index, net in enumerate(order)}
+            if not all(position[low] < position[high] for low, high in below):
+                continue
+
+            # keep the clock away from the latch's inner nodes
+            cost = sum(QUIET.get(frozenset(pair), 0) for pair in zip(order, order[1:]))
+            if best is None or cost < best[0]:
+                best = (cost, order)
+    if best is not None:
+        return best[1]
+    raise RuntimeError("the channel cannot be ordered")
+
+
+def draw_latch_half(half, p_gaps, p_shift, p_bottom, well_tap_y):
+    """Draw the left half of the latch about x = 0, with its channel."""
+    n_gaps = [LATCH_GAP] * (len(LATCH_N) - 1)
+    _, n_width = string_terminals(LATCH_N, 0.0, n_gaps)
+    _, p_width = string_terminals(LATCH_P, 0.0, p_gaps)
+    lower, n_boxes = latch_terminals(half, LATCH_N, "n", -CENTRE_GAP / 2 - n_width, N_TOP, "n", n_gaps)
+    upper, p_boxes = latch_terminals(half, LATCH_P, "p", -CENTRE_GAP / 2 - p_shift - p_width, p_bottom, "p", p_gaps, well_tap_y)
+
+    # input pair gates drop to the met3 lines below the band
+    rising, input_gates = [], []
+    for net, x_point, y_point in lower:
+        if net in ("pp", "pn"):
+            kit.via1(half, x_point, y_point)
+            rect(half, "met2", x_point - 0.07, PP_Y - 0.185, x_point + 0.07, y_point)
+            input_gates.append(x_point)
+        else:
+            rising.append((net, x_point, y_point))
+
+    order = order_tracks(rising, upper)
+    track_y = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(order)}
+    span, landed = {}, {}
+    for net, x_point, y_point in rising + upper:
+        y = track_y[net]
+        kit.via1_narrow(half, x_point, y_point)
+        rect(half, "met2", x_point - 0.07, min(y, y_point), x_point + 0.07, max(y, y_point))
+
+        # lines of one net closer than a via pitch share one via on the track
+        near = [x for x in landed.setdefault(net, []) if abs(x - x_point) < 0.5]
+        if near:
+            rect(half, "met2", min(near[0], x_point) - 0.07, y - 0.16, max(near[0], x_point) + 0.07, y + 0.16)
+        else:
+            kit.via1_narrow(half, x_point, y)
+            landed[net].append(x_point)
+        low, high = span.get(net, (x_point, x_point))
+        span[net] = (min(low, x_point), max(high, x_point))
+
+    # tracks: centre nets meet their mirror image, crossing nets stop where their crossing starts
+    ends = {net: 0.0 for net in CENTRE_NETS}
+    for (first, second), (near_x, far_x) in CROSSINGS.items():
+        ends[first], ends[second] = -near_x - 0.13, -far_x - 0.13
+    for net, (low, high) in span.items():
+        rect(half, "met1", low - 0.13, track_y[net] - 0.085, ends.get(net, high) + 0.13, track_y[net] + 0.085)
+    return {
+        "order": order, "track_y": track_y, "span": span, "input_gates": input_gates,
+        "n_width": n_width, "p_width": p_width,
+        "n_bottom": min(box[1] for box in n_boxes),
+    }
+
+
+def draw_crossing(top, centre, y_first, y_second, near_x, far_x):
+    """Swap two tracks at the centre line: the first net jogs in met2, the second in met3."""
+    kit.via1(top, centre - near_x, y_first)
+    kit.via1(top, centre - near_x, y_second)
+    rect(top, "met2", centre - near_x - 0.07, min(y_first, y_second), centre - near_x + 0.07, max(y_first, y_second))
+    rect(top, "met1", centre - near_x - 0.16, y_second - 0.085, centre + far_x, y_second + 0.085)
+
+    kit.via1(top, centre - far_x, y_second)
+    kit.via2(top, centre - far_x, y_second)
+    kit.via1(top, centre + near_x, y_first)
+    kit.via2(top, centre + near_x, y_first)
+    rect(top, "met3", centre - far_x - 0.15, y_second - 0.15, centre + near_x + 0.15, y_second + 0.15)
+    rect(top, "met3", centre + near_x - 0.25, min(y_first, y_second) - 0.25, centre + near_x + 0.25, max(y_first, y_second) + 0.25)
+
+
+def check_mirror():
+    """The right half is drawn as a mirror image, so every device must equal its partner."""
+    for left, right in MIRROR_DEVICES.items():
+        if DEVICES[left] != DEVICES[right]:
+            raise ValueError(f"{left} and {right} must be equal, because the latch is drawn mirrored")
 
 
 def build(path):
@@ -349,67 +453,49 @@ def build(path):
     pre_a, pre_b = column_a["pre"], column_b["pre"]
     pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
 
-    # latch bands, n below the channel and p above it
-    n_gaps = [LATCH_GAP] * len(LATCH_N)
-    channel_lower, n_width = string_terminals(LATCH_N, 0.0, n_gaps)
-    p_gaps, p_total = spread_gaps(channel_lower, 0.0, n_width)
-    latch_left = column_b["right"] + 1.5 + max(0.0, (p_total - n_width) / 2)
-    lower, n_boxes = latch_terminals(top, LATCH_N, "n", latch_left, N_TOP, "n", n_gaps)
-    p_left = latch_left + (n_width - p_total) / 2
-    upper, p_boxes = latch_terminals(top, LATCH_P, "p", p_left, p_bottom, "p", p_gaps, sum(well_tap) / 2)
+    # latch: left half drawn once, right half as its mirror image
+    check_mirror()
+    channel_lower, n_width = string_terminals(LATCH_N, 0.0, [LATCH_GAP] * (len(LATCH_N) - 1))
+    channel_lower = [(net, x - CENTRE_GAP / 2 - n_width, y) for net, x, y in channel_lower]
+    p_gaps, p_width, p_shift = spread_gaps(channel_lower)
+    p_width += p_shift
+    centre = column_b["right"] + 1.5 + max(n_width, p_width) + CENTRE_GAP / 2
+    half = gdstk.Cell("latch_half")
+    latch = draw_latch_half(half, p_gaps, p_shift, p_bottom, sum(well_tap) / 2)
+    for polygon in half.polygons:
+        left = polygon.copy()
+        left.translate(centre, 0)
+        right = polygon.copy()
+        right.mirror((0, 0), (0, 1))
+        right.translate(centre, 0)
+        top.add(left, right)
+    track_y, order = latch["track_y"], latch["order"]
+    for (first, second), (near_x, far_x) in CROSSINGS.items():
+        draw_crossing(top, centre, track_y[first], track_y[second], near_x, far_x)
 
-    # input pair gates go down to the met3 lines, the rest share the channel
-    rising = []
-    for net, x_point, y_point in lower:
-        if net in ("pp", "pn"):
-            rail_y = PP_Y if net == "pp" else PN_Y
-            kit.via1(top, x_point, y_point)
-            kit.via2(top, x_point, rail_y)
-            rect(top, "met2", x_point - 0.07, rail_y, x_point + 0.07, y_point)
-            load_points.setdefault(net + "_end", x_point)
-            load_points[net + "_end"] = max(load_points[net + "_end"], x_point)
-        else:
-            rising.append((net, x_point, y_point))
+    # input pair gates on their met3 lines, pp on the left and pn on the right
+    latch_right = centre + CENTRE_GAP / 2 + max(n_width, p_width)
+    for x in latch["input_gates"]:
+        kit.via2(top, centre + x, PP_Y)
+        kit.via2(top, centre - x, PN_Y)
     for net, rail_y in (("pp", PP_Y), ("pn", PN_Y)):
-        rect(top, "met3", load_points[net] - 0.15, rail_y - 0.15, load_points[net + "_end"] + 0.25, rail_y + 0.15)
+        rect(top, "met3", load_points[net] - 0.15, rail_y - 0.15, latch_right, rail_y + 0.15)
 
-    order = order_tracks(rising, upper)
-    if len(order) > track_count:
-        raise RuntimeError("more channel nets than tracks")
-    track_y = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(order)}
-    span, landed = {}, {}
-    for net, x_point, y_point in rising + upper:
-        y = track_y[net]
-        kit.via1_narrow(top, x_point, y_point)
-        rect(top, "met2", x_point - 0.07, min(y, y_point), x_point + 0.07, max(y, y_point))
-
-        # lines of one net closer than a via pitch share one via on the track
-        near = [x for x in landed.setdefault(net, []) if abs(x - x_point) < 0.5]
-        if near:
-            rect(top, "met2", min(near[0], x_point) - 0.07, y - 0.16, max(near[0], x_point) + 0.07, y + 0.16)
-        else:
-            kit.via1_narrow(top, x_point, y)
-            landed[net].append(x_point)
-        low, high = span.get(net, (x_point, x_point))
-        span[net] = (min(low, x_point), max(high, x_point))
-    for net, (low, high) in span.items():
-        rect(top, "met1", low - 0.13, track_y[net] - 0.085, high + 0.13, track_y[net] + 0.085)
-
-    # well over the p band, ties and rails
-    right = max(n_boxes[-1][2], p_boxes[-1][2]) + 1.2
-    well_left = min(box[0] for box in p_boxes) - 0.6
-    well_right = max(box[2] for box in p_boxes) + 0.6
+    # well over the p band, implants over each band, ties and rails
+    right = latch_right + 1.2
+    latch_left = centre - CENTRE_GAP / 2 - max(n_width, p_width)
+    well_left, well_right = latch_left - 0.6, latch_right + 0.6
     rect(top, "nwell", well_left, p_bottom - 0.3, well_right, rail_vdda_y[1] + 0.14)
-
-    # one implant over each band, so that no narrow implant gaps are left between diffusions
-    rect(top, "nsdm", n_boxes[0][0] - 0.125, min(box[1] for box in n_boxes) - 0.125, n_boxes[-1][2] + 0.125, N_TOP + 0.125)
-    rect(top, "psdm", p_boxes[0][0] - 0.125, p_bottom - 0.125, p_boxes[-1][2] + 0.125, p_top + 0.125)
+    n_half = CENTRE_GAP / 2 + n_width + 0.125
+    p_half = CENTRE_GAP / 2 + p_width + 0.125
+    rect(top, "nsdm", centre - n_half, latch["n_bottom"] - 0.125, centre + n_half, N_TOP + 0.125)
+    rect(top, "psdm", centre - p_half, p_bottom - 0.125, centre + p_half, p_top + 0.125)
     kit.tap(top, well_left + 0.3, well_tap[0], well_right - 0.3, well_tap[1], "n")
     kit.cuts(top, "mcon", well_left + 0.4, well_tap[0] + 0.05, well_right - 0.4, well_tap[1] - 0.05, kit.CONTACT, kit.MCON_PITCH)
     kit.tap(top, 0.2, 0.04, right - 0.2, 0.45, "p")
     kit.cuts(top, "mcon", 0.3, 0.09, right - 0.3, 0.4, kit.CONTACT, kit.MCON_PITCH)
-    vssa_rail = rect(top, "met1", 0.0, RAIL_VSSA[0], right, RAIL_VSSA[1])
-    vdda_rail = rect(top, "met1", 0.0, rail_vdda_y[0], right, rail_vdda_y[1])
+    rect(top, "met1", 0.0, RAIL_VSSA[0], right, RAIL_VSSA[1])
+    rect(top, "met1", 0.0, rail_vdda_y[0], right, rail_vdda_y[1])
 
     # port labels on metal
     kit.label(top, "vssa", "met1", 1.0, sum(RAIL_VSSA) / 2)
@@ -420,13 +506,11 @@ def build(path):
     kit.label(top, "tn", "met1", *column_b["tap"])
     kit.label(top, "pre", "met1", (pre_line[0] + pre_line[2]) / 2, (pre_line[1] + pre_line[3]) / 2)
     for net in ("lat", "q", "qb"):
-        low, high = span[net]
-        kit.label(top, net, "met1", high, track_y[net])
-    del vssa_rail, vdda_rail
+        kit.label(top, net, "met1", centre + latch["span"][net][0], track_y[net])
 
     library.write_gds(path)
     width = right
-    print(f"nwf_comparator: {width:.2f} x {rail_vdda_y[1]:.2f} um, channel order {' '.join(order)}")
+    print(f"nwf_comparator: {width:.2f} x {rail_vdda_y[1]:.2f} um, latch centre at x = {centre:.2f} um, channel order {' '.join(order)}")
 
 
 if __name__ == "__main__":
