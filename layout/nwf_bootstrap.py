@@ -125,12 +125,6 @@ def strip_end(shape, side):
     return shape["y1"] - 0.3 if side == "top" else shape["y0"] + 0.3
 
 
-def finger(name):
-    """Return the finger width of a device in the table."""
-    kind, width, length, fingers = DEVICES[name]
-    return width / fingers
-
-
 def channel(bottom, nets):
     """Stack met2 tracks upwards from bottom, one net a track."""
     return {net: sky.snap(bottom + index * PITCH) for index, net in enumerate(nets)}
@@ -140,7 +134,7 @@ def draw_half(cell):
     """Draw the positive side above the centre line; the negative side is its mirror."""
     half = Layout(cell)
 
-    # first row: clocked switches, gates towards the centre line
+    # place the clocked switches in the first row, gates towards the centre line
     y1 = 2.0
     rst = half.device("xrst", 1.0, y1)
     off = half.device("xoff", rst["diff"][2] + 0.9, y1)
@@ -157,7 +151,7 @@ def draw_half(cell):
     sky.tap(cell, pgp["strips"][1] - 0.215, well_top - 0.68, pgp["strips"][1] + 0.215, well_top - 0.18, "n")
     sky.mcon(cell, pgp["strips"][1], well_top - 0.43)
 
-    # first channel, between the first and second rows
+    # route the first channel, between the first and second rows
     c1 = channel(max(rst["y1"], off["y1"], kick["y1"], well_top) + 0.6,
                  ["vssa", "botp", "offp", "pgatep", "vdda", "vinp", "hp"])
     top = strip_end(rst, "top")
@@ -175,7 +169,7 @@ def draw_half(cell):
         half.ptap(x, c1["vssa"])
         half.reach("vssa", c1["vssa"], x)
 
-    # second row: limiter, switch and bottom-plate switches, gates away from the centre line
+    # place the limiter, the switch and the bottom-plate switches in the second row, gates outwards
     y2 = c1["hp"] + 0.7
     lim = half.device("xlim", lim_x, y2, gate="bottom", pad="left")
     sw = half.device("xsw", lim["diff"][2] + 0.66, y2, gate="top", pad="right")
@@ -191,7 +185,7 @@ def draw_half(cell):
     half.drop("botp", pgn["strips"][0], strip_end(pgn, "bottom"), c1["botp"])
     half.drop("pgatep", pgn["strips"][1], strip_end(pgn, "bottom"), c1["pgatep"])
 
-    # second channel, on the gate side of the second row
+    # route the second channel, on the gate side of the second row
     c2 = channel(max(sw["y1"], lim["y1"]) + 0.8, ["gatep", "pgatep", "vdda"])
     for index, x in enumerate(lim["strips"]):
         if index % 2:
@@ -201,7 +195,7 @@ def draw_half(cell):
     for shape in (sw, bot, pgn):
         half.drop("gatep", shape["pad"][0], shape["pad"][1], c2["gatep"], 0.29)
 
-    # third row: boost charge and pass devices in their own well on topp
+    # place the boost charge and pass devices in their own well on topp
     y3 = c2["vdda"] + 1.0
     chg = half.device("xchg", 2.0, y3, gate="bottom", pad="left", shift=0.2)
     on = half.device("xon", chg["diff"][2] + 0.83, y3, gate="bottom", pad="left")
@@ -236,7 +230,7 @@ def draw_half(cell):
     for shape in (rst, off, kick):
         half.wire("met1", shape["pad"][0], 0.0, shape["pad"][0], shape["pad"][1], 0.29)
 
-    # compensation capacitor near the centre line, its bottom plate on hp
+    # place the compensation capacitor near the centre line, its bottom plate on hp
     cmp_w, cmp_l = CAPACITORS["xcmp"]
     cmp_x, cmp_y = pgp["diff"][2] + 1.14, 0.9
     sky.cap_mim_m3_1(cell, cmp_x, cmp_y, cmp_w, cmp_l)
@@ -246,7 +240,7 @@ def draw_half(cell):
     half.reach("hp", c1["hp"], hp_x)
     half.wire("met4", hp_x, 0.0, hp_x, cmp_y + 0.5, PAD)
 
-    # boost capacitor beside the rows: bottom plate (met3) on topp, top plate (met4) on botp
+    # place the boost capacitor beside the rows, its bottom plate (met3) on topp and its top plate on botp
     boost_w, boost_l = CAPACITORS["xcb"]
     boost_x, boost_y = links["vssa"] + 1.6, 1.0
     sky.cap_mim_m3_1(cell, boost_x, boost_y, boost_w, boost_l)
@@ -280,8 +274,8 @@ def draw_clocks(cell, ports):
 
     def inverter(layout, x, n_name, p_name):
         """Place an inverter with its nfet below and its pfet above the line, drains aligned."""
-        n_kind, n_width, n_length, n_fingers = DEVICES[n_name]
-        p_kind, p_width, p_length, p_fingers = DEVICES[p_name]
+        n_width, n_length, n_fingers = DEVICES[n_name][1:]
+        p_length, p_fingers = DEVICES[p_name][2:]
         drain = x + sky.SOURCE_DRAIN / 2 + (n_length + sky.SOURCE_DRAIN)
         p_x = drain - sky.SOURCE_DRAIN / 2 - (p_length + sky.SOURCE_DRAIN)
         pad = min(x, p_x) - 0.45
@@ -318,7 +312,7 @@ def draw_clocks(cell, ports):
     for first, second in ((placed[0], placed[1]), (placed[2], placed[3])):
         centre.wire("met1", first["drain"], 0.0, second["pad"], 0.0, 0.23)
 
-    # trkb feeds both first stages, trk passes to the kick and pass-gate devices
+    # feed trkb to both first stages and pass trk on to the kick and pass-gate devices
     left = placed[0]["left"] - 1.0
     centre.wire("met2", left, 0.0, clock_x["trkb"], 0.0, TRACK)
     for stage in (placed[0], placed[2]):
@@ -327,14 +321,14 @@ def draw_clocks(cell, ports):
     centre.wire("met3", left, 0.0, clock_x["trk"], 0.0, PAD)
     centre.via_up(clock_x["trk"], 0.0, "met3")
 
-    # hold_late on met1 to the reset devices, hold_comp on met4 to the compensation caps
+    # run hold_late on met1 to the reset devices and hold_comp on met4 to the compensation caps
     centre.wire("met1", placed[3]["drain"], 0.0, clock_x["hold_late"], 0.0, 0.23)
     stack_x = placed[1]["drain"]
     centre.via_up(stack_x, 0.9, "met4")
     centre.wire("met4", stack_x, 0.9, stack_x, 0.0, PAD)
     centre.wire("met4", stack_x, 0.0, clock_x["hold_comp"], 0.0, PAD)
 
-    # well and substrate ties, and the supply tracks extended over the inverters
+    # tie the well and substrate, and extend the supply tracks over the inverters
     well_left = placed[0]["p_left"] - 0.18 - 1.0
     well_right = placed[3]["p_right"] + 0.18
     centre.rect("nwell", well_left, gap - 0.18, well_right, vdda_y + 0.5)
@@ -345,7 +339,7 @@ def draw_clocks(cell, ports):
     centre.reach("vssa", vssa_y, 1.2)
     centre.reach("vdda", vdda_y, 1.2)
     centre.tracks({"vdda": vdda_y, "vssa": vssa_y})
-    return {"trk": (left, 0.0), "trkb": (left, 0.0), "right": well_right}
+    return {"trk": (left, 0.0), "trkb": (left, 0.0)}
 
 
 def main():
