@@ -473,13 +473,22 @@ def build(path):
     for (first, second), (near_x, far_x) in CROSSINGS.items():
         draw_crossing(top, centre, track_y[first], track_y[second], near_x, far_x)
 
-    # input pair gates on their met3 lines, pp on the left and pn on the right
+    # input pair gates on the lower met3 line, pp on the left and pn on the right
     latch_right = centre + CENTRE_GAP / 2 + max(n_width, p_width)
     for x in latch["input_gates"]:
         kit.via2(top, centre + x, PP_Y)
-        kit.via2(top, centre - x, PN_Y)
-    for net, rail_y in (("pp", PP_Y), ("pn", PN_Y)):
-        rect(top, "met3", load_points[net] - 0.15, rail_y - 0.15, latch_right, rail_y + 0.15)
+        kit.via2(top, centre - x, PP_Y)
+
+    # pp and pn swap lines at the centre, so that each half sees the same line above the same nodes
+    rect(top, "met3", load_points["pp"] - 0.15, PP_Y - 0.15, centre + 1.15, PP_Y + 0.15)
+    rect(top, "met3", centre + 0.85, PP_Y - 0.15, centre + 1.15, PN_Y + 0.15)
+    rect(top, "met3", centre + 0.85, PN_Y - 0.15, latch_right, PN_Y + 0.15)
+    rect(top, "met3", load_points["pn"] - 0.15, PN_Y - 0.15, centre - 1.0, PN_Y + 0.15)
+    kit.via3(top, centre - 1.0, PN_Y)
+    rect(top, "met4", centre - 1.15, PP_Y - 0.15, centre - 0.85, PN_Y + 0.15)
+    rect(top, "met4", centre - 1.15, PP_Y - 0.15, centre + 2.0, PP_Y + 0.15)
+    kit.via3(top, centre + 2.0, PP_Y)
+    rect(top, "met3", centre + 2.0, PP_Y - 0.15, latch_right, PP_Y + 0.15)
 
     # well over the p band, implants over each band, ties and rails
     right = latch_right + 1.2
