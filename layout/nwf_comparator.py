@@ -80,8 +80,7 @@ LATCH_GAP = 0.6
 CENTRE_GAP = 4.6
 TRACK_PITCH = 0.55
 RAIL_VSSA = (0.0, 0.49)
-N_TOP = 2.9
-TRACK_BOTTOM = 3.65
+N_BOTTOM = 0.9
 QUAD_GAP = 2.0
 COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
@@ -95,6 +94,11 @@ P_CONTACT_OFFSET = 0.32
 def finger_width(name):
     kind, width, length, fingers = DEVICES[name]
     return width / fingers
+
+
+# the n band hangs from its widest finger, and the channel starts above its gate contacts
+N_TOP = N_BOTTOM + max(finger_width(item[1]) for string in LATCH_N for item in string[1::2])
+TRACK_BOTTOM = N_TOP + CONTACT_OFFSET + 0.175 + 0.14 + 0.16
 
 
 def rotated(top, draw, x, y):
@@ -135,6 +139,8 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     """One column: tail, dummy, four input fingers in ABBA order, dummy; returns port points."""
     # device rows from the bottom up
     main_names = names["pair"]
+    if [DEVICES[name][3] for name in main_names] != [2, 2]:
+        raise ValueError("the ABBA column is drawn for two fingers a device")
     finger = finger_width(main_names[0])
     centre = x_left + finger / 2
     tail_width = finger_width(names["tail"])
@@ -148,13 +154,12 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     # gates in ABBA order: outer fingers take the hold node, inner ones the tap
     outer_x = x_left - CONTACT_OFFSET if gate_side == "left" else x_left + finger + CONTACT_OFFSET
     inner_x = x_left + finger + CONTACT_OFFSET if gate_side == "left" else x_left - CONTACT_OFFSET
-    outer = gate_tap(top, outer_x, [main["gates"][0], main["gates"][3]])
-    inner = gate_tap(top, inner_x, [main["gates"][1], main["gates"][2]])
+    gate_tap(top, outer_x, [main["gates"][0], main["gates"][3]])
+    gate_tap(top, inner_x, [main["gates"][1], main["gates"][2]])
     hold_point = (outer_x, (main["gates"][1] + main["gates"][2]) / 2)
     tap_point = (inner_x, (main["gates"][1] + main["gates"][2]) / 2)
     for x, y in (hold_point, tap_point):
         kit.mcon(top, x, y)
-    del outer, inner
 
     # dummies: gate, source and drain on li
     for dummy in (dummy_low, dummy_high):
@@ -193,7 +198,7 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
         ends[net].append(rail_y)
     for net, x in straps.items():
         rect(top, "met2", x - 0.07, min(ends[net]) - 0.16, x + 0.07, max(ends[net]) + 0.16)
-    return {"hold": hold_point, "tap": tap_point, "pre": pre_pad, "right": x_left + finger + CONTACT_OFFSET + 0.3, "top": dummy_high["top"]}
+    return {"hold": hold_point, "tap": tap_point, "pre": pre_pad, "right": x_left + finger + CONTACT_OFFSET + 0.3}
 
 
 def draw_resistors(top, x_left, rail_vdda):
@@ -215,16 +220,15 @@ def draw_resistors(top, x_left, rail_vdda):
     rect(top, "rpm", ends[0] - 0.2, low_y - 0.2, ends[1] + 0.2, high_y + 0.2)
     rect(top, "psdm", ends[0] - 0.11, low_y - 0.11, ends[1] + 0.11, high_y + 0.11)
 
-    # dummies tie to their own rail at both ends, loads tie to vdda on the left
-    low, high = heads["vssa"], heads["vdda"]
-    for head in low:
+    # tie the dummies to their own rail at both ends and the loads to vdda on the left
+    for head in heads["vssa"]:
         rect(top, "met1", head[0], RAIL_VSSA[0], head[2], head[3])
-    for head in high:
+    for head in heads["vdda"]:
         rect(top, "met1", head[0], head[1], head[2], rail_vdda[1])
-    left = [heads[net][0] for net in ("pn", "pp", "vdda")]
-    rect(top, "met1", left[0][0], left[0][1], left[0][2], rail_vdda[1])
+    left = heads["pn"][0]
+    rect(top, "met1", left[0], left[1], left[2], rail_vdda[1])
 
-    # loads to the met3 lines, pp from the head's left part, pn from its right part
+    # take the loads to the met3 lines, pp from the head's left part and pn from its right part
     points = {}
     for net, rail_y, fraction in (("pp", PP_Y, 0.25), ("pn", PN_Y, 0.8)):
         head = heads[net][1]
