@@ -22,14 +22,26 @@ xmtb sb pre vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.6 as=0.29 ad=0.29 ps=2.58 
 xrlp vdda pp vssa sky130_fd_pr__res_high_po w=1.41 l=41
 xrln vdda pn vssa sky130_fd_pr__res_high_po w=1.41 l=41
 
+* kickback neutralisation
+* The cross caps cancel the input devices' Cgd, so the StrongARM's kick on pp and pn reaches
+* hp and hn as common mode. A MIM can be no smaller than 1 x 1 um, so the cross caps are the
+* same-side caps plus about 1.6 fF, the input device's Cgd at tt. Bottom plates on hp and hn.
+* 1.3/1.3: 4.2 fF
+xcnxp pp hp sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcnxn pn hn sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* 1/1: 2.6 fF, the smallest MIM
+xcnsp pn hp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcnsn pp hn sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
 * StrongARM tail
 * 2/0.15: fast turn-on
 xmlt ls lat vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * StrongARM inputs
-* 4/0.3: 5 mV pair sigma, divided by the preamp gain
-xmlp xp pp ls vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmln xn pn ls vssa sky130_fd_pr__nfet_01v8 w=4 l=0.3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 2/0.3: their Cgs is what kicks pp and pn as the tail fires, so they are kept small;
+* 7 mV pair sigma, divided by the preamp gain
+xmlp xp pp ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmln xn pn ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * StrongARM cross-coupled inverters
 * 1/0.15: minimum length for regeneration speed
