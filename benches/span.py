@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Span trim at one corner, then the span error by bisection
+"""Span trim at one corner, then T1 and T31 by a search inside one transient
 
 The analog core runs without the logic here: the trim reads how many comparators decided 1 at
 the logic's capture edge, which is the code for a thermometer without bubbles, and the logic has
@@ -8,8 +8,6 @@ no part in where the transitions lie. Leaving it out halves the run time.
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -17,9 +15,11 @@ import macro  # noqa: E402
 from measure import trim  # noqa: E402
 
 WARM_UP = 3
-RESOLUTION_LSB = 0.02
-BRACKET_LSB = 0.5
-SPLITS = 8
+DECISIONS = 7
+WINDOW_LSB = 1.0
+SECOND_WARM_UP = 2
+WINDOW_START = 2.6e-9
+WINDOW_WIDTH = 0.76e-9
 runs = 0
 
 
@@ -34,45 +34,96 @@ def read(code, levels):
     return macro.thermometer_codes(measures, reads)
 
 
-def probe(code, firsts, lasts):
-    """Return, for each pair of levels, whether code 1 is reached at the first and code 31 at the last."""
-    levels = []
-    for first, last in zip(firsts, lasts):
-        levels += [first, first, last, last]
-    codes = read(code, levels)
-    return [(codes[4 * index + 1] >= 1, codes[4 * index + 3] >= 31) for index in range(len(firsts))]
+def replay(guess, decisions):
+    """Return the search's level after each decision, in LSB; a decision of 1 moves it down."""
+    level, levels = guess, []
+    for rank, decided in enumerate(decisions, start=1):
+        level += (-1 if decided else 1) * WINDOW_LSB * 2.0 ** -rank
+        levels.append(level)
+    return levels
 
 
-def bisect(code, first_guess, last_guess):
-    """Return T1 and T31 in LSB to RESOLUTION_LSB, both bracketed around their guesses.
+def search_deck(code, first_guess, last_guess):
+    """Return the deck that searches T1 and then T31, one decision a cycle, and its decision samples."""
+    first_samples = range(WARM_UP, WARM_UP + DECISIONS)
+    jump = first_samples[-1] + 1
+    last_start = jump + 1 + SECOND_WARM_UP
+    last_samples = range(last_start, last_start + DECISIONS)
+    lsb, half = macro.LSB, macro.vdd() / 2
+    stop = macro.edge(last_samples[-1] + 1)
+    area = WINDOW_WIDTH + 20e-12
+    rate = 1e-9 * WINDOW_LSB * lsb / area
 
-    Each run probes SPLITS - 1 levels inside each bracket, so it narrows both by SPLITS.
-    """
-    low = [first_guess - BRACKET_LSB, last_guess - BRACKET_LSB]
-    high = [first_guess + BRACKET_LSB, last_guess + BRACKET_LSB]
-    ends = probe(code, [low[0], high[0]], [low[1], high[1]])
-    if ends[0] != (False, False) or ends[1] != (True, True):
-        raise SystemExit(f"span: transitions outside the bracket, below {ends[0]}, above {ends[1]}")
-    while max(high[0] - low[0], high[1] - low[1]) > RESOLUTION_LSB:
-        inner = [[low[end] + (high[end] - low[end]) * step / SPLITS for step in range(1, SPLITS)] for end in (0, 1)]
-        reached = probe(code, inner[0], inner[1])
-        for end in (0, 1):
-            above = [level for level, flags in zip(inner[end], reached) if flags[end]]
-            below = [level for level, flags in zip(inner[end], reached) if not flags[end]]
-            width = high[end] - low[end]
-            high[end] = min(above) if above else high[end]
-            low[end] = max(below) if below else low[end]
-            if high[end] - low[end] > width / SPLITS + 1e-9:
-                raise SystemExit(f"span: decisions are not monotonic around T{1 if end == 0 else 31}")
-        print(f"span: T1 in [{low[0]:+.3f}, {high[0]:+.3f}], T31 in [{low[1]:+.3f}, {high[1]:+.3f}] LSB", flush=True)
-    return (low[0] + high[0]) / 2, (low[1] + high[1]) / 2
+    # One accumulator on 1 nF holds the differential input level. Each decision moves it during
+    # a window after the capture edge, so the next sample sees the new level 1.6 ns before its edge.
+    # Linear sources drive the pins, because ideal nonlinear sources there stall the solver.
+    steps = " ".join(f"{macro.edge(sample):.6g} {sample - 1} {macro.edge(sample) + 10e-12:.6g} {sample}"
+                     for sample in range(last_samples[-1] + 1))
+    window = macro.edge(jump) + WINDOW_START
+    jump_current = 1e-9 * (last_guess - first_guess) * lsb / area
+    deck = "natwakeflash span search\n" + macro.circuit(logic=False) + f".param trim_code={code}\n"
+    deck += (f"vupdate update 0 pulse(0 1 {macro.FIRST_EDGE + WINDOW_START:.6g} 20p 20p {WINDOW_WIDTH:.6g} "
+             f"{macro.PERIOD:.6g})\n"
+             f"vsample sample 0 pwl(0 -1 {steps})\n"
+             f"vcentre centre 0 {first_guess * lsb:.9g}\n"
+             "racc acc centre 1g\n"
+             "cacc acc 0 1n\n")
+    terms = []
+    for therm, samples in (("therm1", first_samples), ("therm31", last_samples)):
+        gate = f"(v(sample) > {samples[0] - 0.5} ? (v(sample) < {samples[-1] + 0.5} ? 1 : 0) : 0)"
+        terms.append(f"(v({therm}) > {half:.6g} ? -1 : 1)*{gate}*pow(2, -(v(sample)-{samples[0] - 1}))")
+    deck += f"bdecide 0 acc i={rate:.9g}*v(update)*({' + '.join(terms)})\n"
+
+    # move from the T1 search to the T31 search by the difference of the guesses
+    deck += (f"ijump 0 acc pwl(0 0 {window:.6g} 0 {window + 20e-12:.6g} {jump_current:.9g} "
+             f"{window + 20e-12 + WINDOW_WIDTH:.6g} {jump_current:.9g} {window + 40e-12 + WINDOW_WIDTH:.6g} 0)\n")
+    deck += ("vmid mid 0 1.0\n"
+             "einp inp_source mid acc 0 0.5\n"
+             "einn inn_source mid acc 0 -0.5\n"
+             "vpd pd 0 0\n")
+
+    lines = [".control"] + macro.solver(logic=False)
+    lines += ["save v(therm1) v(therm31) v(acc)", f"tran 100p {stop:.6g}"]
+    for name, therm, samples in (("first", "therm1", first_samples), ("last", "therm31", last_samples)):
+        for sample in samples:
+            lines.append(f"meas tran d{name}{sample} find v({therm}) at={macro.edge(sample) + macro.CAPTURE_DELAY:.6g}")
+    lines.append(f"meas tran accfirst find v(acc) at={macro.edge(jump) + macro.CAPTURE_DELAY:.6g}")
+    lines.append(f"meas tran acclast find v(acc) at={stop - 0.1e-9:.6g}")
+    deck += "\n".join(lines + [".endc", ".end", ""])
+    return deck, {"first": first_samples, "last": last_samples}
+
+
+def search(code, first_guess, last_guess):
+    """Return T1 and T31 in LSB, each within WINDOW_LSB / 2^DECISIONS of the search's end."""
+    deck, samples = search_deck(code, first_guess, last_guess)
+    measures = macro.run(f"search_code{code}", deck)
+    found = {}
+    start = first_guess
+    for name, transition in (("first", "T1"), ("last", "T31")):
+        keys = [f"d{name}{sample}" for sample in samples[name]] + [f"acc{name}"]
+        missing = [key for key in keys if key not in measures]
+        if missing:
+            raise SystemExit(f"span: measures missing from the search: {missing[:3]}")
+        decisions = [measures[f"d{name}{sample}"] > macro.vdd() / 2 for sample in samples[name]]
+        print(f"span: {transition} decisions " + "".join("1" if decided else "0" for decided in decisions), flush=True)
+
+        # a search whose decisions all agree has run into its window's end
+        if len(set(decisions)) == 1:
+            raise SystemExit(f"span: the {transition} search saturated at {start:+.3f} LSB +- {WINDOW_LSB} LSB")
+        expected = replay(start, decisions)[-1]
+        reached = measures[f"acc{name}"] / macro.LSB
+        if abs(reached - expected) > 0.1 * WINDOW_LSB * 2.0 ** -DECISIONS:
+            raise SystemExit(f"span: the {transition} search reached {reached:+.4f} LSB, its decisions give {expected:+.4f}")
+        found[name] = expected
+        start = expected + last_guess - first_guess
+    return found["first"], found["last"]
 
 
 def main():
     print(f"span: trim at {macro.corner()}", flush=True)
     code, history = trim.trim(read, log=lambda line: print(line, flush=True))
-    _, first_guess, last_guess = history[-1]
-    first, last = bisect(code, first_guess, last_guess)
+    _, first_guess, last_guess = [entry for entry in history if entry[0] == code][-1]
+    first, last = search(code, first_guess, last_guess)
     print(f"trim_code = {code}")
     print(f"t1_lsb = {first:.3f}")
     print(f"t31_lsb = {last:.3f}")
