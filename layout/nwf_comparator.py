@@ -19,8 +19,8 @@ DEVICES = {
     "xmta": ("n", 1.0, 0.6, 1),
     "xmtb": ("n", 1.0, 0.6, 1),
     "xmlt": ("n", 2.0, 0.15, 2),
-    "xmlp": ("n", 4.0, 0.3, 2),
-    "xmln": ("n", 4.0, 0.3, 2),
+    "xmlp": ("n", 2.0, 0.3, 2),
+    "xmln": ("n", 2.0, 0.3, 2),
     "xmcp": ("n", 1.0, 0.15, 1),
     "xmcn": ("n", 1.0, 0.15, 1),
     "xmpp": ("p", 1.0, 0.15, 1),
@@ -43,6 +43,13 @@ DEVICES = {
     "xmb4": ("n", 0.5, 0.15, 1),
 }
 RESISTORS = {"xrlp": (1.41, 41.0), "xrln": (1.41, 41.0)}
+# MIM caps: width, length, top plate, bottom plate
+CAPACITORS = {
+    "xcnxp": (1.3, 1.3, "pp", "hp"),
+    "xcnxn": (1.3, 1.3, "pn", "hn"),
+    "xcnsp": (1.0, 1.0, "pn", "hp"),
+    "xcnsn": (1.0, 1.0, "pp", "hn"),
+}
 
 # left half of the latch from the outside in, a strip net between every two gates; the SR latch
 # sits next to the centre line to keep q and qb short, and the right half is the mirror image
@@ -71,11 +78,12 @@ CENTRE_NETS = {"lat", "ls"}
 QUIET = {
     frozenset(("lat", "setb")): 10, frozenset(("lat", "resetb")): 10, frozenset(("lat", "xp")): 5,
     frozenset(("ls", "setb")): 2, frozenset(("ls", "resetb")): 2, frozenset(("set", "setb")): 1,
+    frozenset(("setb", "resetb")): 8, frozenset(("q", "qb")): 4,
 }
 INTERNAL = {"qp", "qbp"}
 
 # floorplan (um)
-LATCH_SOURCE_DRAIN = 0.65
+LATCH_SOURCE_DRAIN = 0.6
 LATCH_GAP = 0.6
 CENTRE_GAP = 4.6
 TRACK_PITCH = 0.55
@@ -85,7 +93,7 @@ QUAD_GAP = 2.0
 COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
 RESISTOR_BOTTOM = 1.9
-PP_Y = 1.2
+PP_Y = 0.9
 PN_Y = 2.55
 CONTACT_OFFSET = 0.275
 P_CONTACT_OFFSET = 0.32
@@ -198,6 +206,28 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
         ends[net].append(rail_y)
     for net, x in straps.items():
         rect(top, "met2", x - 0.07, min(ends[net]) - 0.16, x + 0.07, max(ends[net]) + 0.16)
+
+    # neutralisation caps over the column, each centred on the strap of its top plate's net
+    middle = (main["strips"][0] + main["strips"][-1]) / 2
+    plates = []
+    for name in names["caps"]:
+        width, length, top_net, bottom_net = CAPACITORS[name]
+        if bottom_net != names["hold"] or top_net not in ("pp", "pn"):
+            raise ValueError(f"{name} does not fit the column of {names['hold']}")
+        x = straps[top_net]
+        x0, y0 = x - width / 2, middle - length / 2
+        plates.append(kit.cap_mim_m3_1(top, x0, y0, width, length)[0])
+
+        # take the top plate down to its met3 line in met4
+        line_y = PP_Y if top_net == "pp" else PN_Y
+        rect(top, "met4", x - 0.15, line_y, x + 0.15, y0 + 0.1)
+        kit.via3(top, x, line_y)
+
+    # join the bottom plates to the hold node
+    kit.via1(top, *hold_point)
+    kit.via2(top, *hold_point)
+    rect(top, "met3", min([hold_point[0] - 0.25] + [plate[0] for plate in plates]), min(plate[1] for plate in plates),
+         max([hold_point[0] + 0.25] + [plate[2] for plate in plates]), max(plate[3] for plate in plates))
     return {"hold": hold_point, "tap": tap_point, "pre": pre_pad, "right": x_left + finger + CONTACT_OFFSET + 0.3}
 
 
@@ -318,8 +348,9 @@ def spread_gaps(lower):
 def order_tracks(lower, upper):
     """Order the channel's nets so that no rising line meets a falling one of another net.
 
-    Each cross-coupled pair takes two neighbouring tracks, so that its crossing at the centre
-    line passes over no other track.
+    The two tracks of a cross-coupled pair are at most one track apart, and that track must
+    belong to a net that does not cross, so that the crossings at the centre line stay clear
+    of each other. Among the orders left, neighbours that couple badly are avoided.
     """
     nets = sorted({net for net, _, _ in lower + upper})
     below = set()
@@ -334,24 +365,26 @@ def order_tracks(lower, upper):
         if not free:
             raise RuntimeError("channel constraints form a loop")
         remaining -= set(free)
-    units = [list(pair) for pair in CROSSINGS] + [[net] for net in nets if net not in paired]
     best = None
-    for arrangement in itertools.permutations(units):
-        for flips in itertools.product((False, True), repeat=len(CROSSINGS)):
-            order = []
-            for unit in arrangement:
-                if len(unit) == 2 and flips[[list(pair) for pair in CROSSINGS].index(unit)]:
-                    order += unit[::-1]
-                else:
-                    order += unit
-            position = {net: index for index, net in enumerate(order)}
-            if not all(position[low] < position[high] for low, high in below):
-                continue
+    for order in itertools.permutations(nets):
+        position = {net: index for index, net in enumerate(order)}
+        if not all(position[low] < position[high] for low, high in below):
+            continue
 
-            # keep the clock away from the latch's inner nodes
-            cost = sum(QUIET.get(frozenset(pair), 0) for pair in zip(order, order[1:]))
-            if best is None or cost < best[0]:
-                best = (cost, order)
+        # a crossing may span one track of a net that crosses nothing, and crossings must not overlap
+        spans = []
+        for first, second in CROSSINGS:
+            low, high = sorted((position[first], position[second]))
+            if high - low > 2 or (high - low == 2 and order[low + 1] in paired):
+                break
+            spans.append((low, high))
+        else:
+            spans.sort()
+            if all(spans[index][1] < spans[index + 1][0] for index in range(len(spans) - 1)):
+                # keep the clock and the partner away from the latch's inner nodes
+                cost = sum(QUIET.get(frozenset(pair), 0) for pair in zip(order, order[1:]))
+                if best is None or cost < best[0]:
+                    best = (cost, list(order))
     if best is not None:
         return best[1]
     raise RuntimeError("the channel cannot be ordered")
@@ -448,11 +481,11 @@ def build(path):
     finger = finger_width("xmia")
     column_a = draw_quad_column(
         top, quad_left,
-        {"pair": ["xmia", "xmra"], "tail": "xmta"},
+        {"pair": ["xmia", "xmra"], "tail": "xmta", "hold": "hp", "caps": ["xcnsp", "xcnxp"]},
         {"outer": "pn", "inner": "pp", "source": "sa", "left": "pn", "right": "pp"}, "left")
     column_b = draw_quad_column(
         top, quad_left + finger + 2 * CONTACT_OFFSET + QUAD_GAP,
-        {"pair": ["xmib", "xmrb"], "tail": "xmtb"},
+        {"pair": ["xmib", "xmrb"], "tail": "xmtb", "hold": "hn", "caps": ["xcnsn", "xcnxn"]},
         {"outer": "pp", "inner": "pn", "source": "sb", "left": "pp", "right": "pn"}, "right")
     pre_a, pre_b = column_a["pre"], column_b["pre"]
     pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
