@@ -12,7 +12,7 @@ import macro  # noqa: E402
 from measure import ramp  # noqa: E402
 
 WARM_UP = 3
-SEGMENTS = 4
+SEGMENTS = 3
 START_LSB, STOP_LSB, STEP_LSB = -16.5, 16.5, 0.25
 
 
@@ -21,7 +21,7 @@ def main():
     print(f"ramp: {len(levels)} levels from {START_LSB} to {STOP_LSB} LSB in {SEGMENTS} runs at {macro.corner()}",
           flush=True)
 
-    # run the ramp in pieces, each after a short warm-up at its first level, to bound each run's time
+    # run the ramp in three pieces, each after a short warm-up at its first level, to keep each run within 10 minutes
     codes = []
     size = -(-len(levels) // SEGMENTS)
     for first in range(0, len(levels), size):
