@@ -285,11 +285,18 @@ def latch_terminals(top, strings, kind, x_start, edge_y, sense, gaps, rail_vdda_
         y0 = edge_y - finger if sense == "n" else edge_y
         offset = CONTACT_OFFSET if sense == "n" else P_CONTACT_OFFSET
         extend = offset + 0.14
+        # End strips are drawn narrow to keep their junctions small; their drops stay where a
+        # full strip would put them, so the pitch of the drops is unchanged.
+        trim = LATCH_SOURCE_DRAIN - kit.SOURCE_DRAIN
         info = kit.diffusion_string(
-            top, x, y0, finger, lengths, kind=kind, source_drain=LATCH_SOURCE_DRAIN,
-            extend_top=extend if sense == "n" else 0.13, extend_bottom=extend if sense == "p" else 0.13)
+            top, x + trim, y0, finger, lengths, kind=kind, source_drain=LATCH_SOURCE_DRAIN,
+            extend_top=extend if sense == "n" else 0.13, extend_bottom=extend if sense == "p" else 0.13,
+            end_width=kit.SOURCE_DRAIN)
         contact_y = edge_y + offset if sense == "n" else edge_y - offset
-        for strip_x, net in zip(info["strips"], string[0::2]):
+        drops = list(info["strips"])
+        drops[0] = x + LATCH_SOURCE_DRAIN / 2
+        drops[-1] = info["diff"][2] + trim - LATCH_SOURCE_DRAIN / 2
+        for strip_x, drop_x, net in zip(info["strips"], drops, string[0::2]):
             if net in INTERNAL:
                 continue
             if net in ("vssa", "vdda"):
@@ -297,7 +304,8 @@ def latch_terminals(top, strings, kind, x_start, edge_y, sense, gaps, rail_vdda_
                 rect(top, "li", strip_x - 0.085, min(rail_y, y0), strip_x + 0.085, max(rail_y, y0 + finger))
                 continue
             kit.mcon(top, strip_x, y0 + finger / 2)
-            terminals.append((net, strip_x, y0 + finger / 2))
+            rect(top, "met1", min(strip_x, drop_x) - 0.13, y0 + finger / 2 - 0.16, max(strip_x, drop_x) + 0.13, y0 + finger / 2 + 0.16)
+            terminals.append((net, drop_x, y0 + finger / 2))
         for (low, high), (net, name) in zip(info["gates"], string[1::2]):
             gate_x = (low + high) / 2
             kit.poly_contact(top, gate_x, contact_y)
@@ -305,7 +313,7 @@ def latch_terminals(top, strings, kind, x_start, edge_y, sense, gaps, rail_vdda_
             terminals.append((net, gate_x, contact_y))
         extent.append(info["diff"])
         if index < len(strings) - 1:
-            x = info["diff"][2] + gaps[index]
+            x = info["diff"][2] + trim + gaps[index]
     return terminals, extent
 
 

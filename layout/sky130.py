@@ -235,12 +235,16 @@ def cap_mim_m3_1(cell, x0, y0, w, l):
     return bottom, top
 
 
-def diffusion_string(cell, x0, y0, w, lengths, kind="n", source_drain=SOURCE_DRAIN, extend_top=0.13, extend_bottom=0.13):
+def diffusion_string(cell, x0, y0, w, lengths, kind="n", source_drain=SOURCE_DRAIN, extend_top=0.13, extend_bottom=0.13,
+                     end_width=None):
     """Several gates of their own lengths on one diffusion of width w, with contacted strips.
 
-    Returns the same fields as mos.
+    The two end strips can be narrower than the inner ones (end_width). Returns the same fields as mos.
     """
-    width = sum(lengths) + (len(lengths) + 1) * source_drain
+    widths = [source_drain] * (len(lengths) + 1)
+    if end_width is not None:
+        widths[0] = widths[-1] = end_width
+    width = sum(lengths) + sum(widths)
     diffusion = rect(cell, "diff", x0, y0, x0 + width, y0 + w)
     implant = "nsdm" if kind == "n" else "psdm"
     rect(cell, implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
@@ -254,13 +258,13 @@ def diffusion_string(cell, x0, y0, w, lengths, kind="n", source_drain=SOURCE_DRA
     strips, gates = [], []
     x = x0
     for index in range(len(lengths) + 1):
-        centre = x + source_drain / 2
+        centre = x + widths[index] / 2
         for j in range(count):
             y = bottom + j * CONTACT_PITCH
             rect(cell, "licon", centre - half, y, centre + half, y + CONTACT)
         rect(cell, "li", centre - half, min(bottom - 0.08, y0 + w / 2 - 0.25), centre + half, max(bottom + span + 0.08, y0 + w / 2 + 0.25))
         strips.append(snap(centre))
-        x += source_drain
+        x += widths[index]
         if index < len(lengths):
             rect(cell, "poly", x, y0 - extend_bottom, x + lengths[index], y0 + w + extend_top)
             gates.append((snap(x), snap(x + lengths[index])))
