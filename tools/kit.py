@@ -69,7 +69,8 @@ def run(deck, folder, name="run", timeout=600):
         raise RuntimeError(f"ngspice failed in {path}, see {name}.log")
 
     # a measure that failed leaves its old value or none, so it fails the run
-    failed = [line.strip() for line in log.splitlines() if re.search(r"\bfailed\b", line)]
+    failed = [line.strip() for line in log.splitlines()
+              if re.search(r"\bfailed\b", line) and re.search(r"\bmeas|=\s*failed", line, re.IGNORECASE)]
     if failed:
         raise RuntimeError(f"{len(failed)} measures failed in {path}, first: {failed[0]}")
     figures = {}

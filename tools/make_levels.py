@@ -82,47 +82,98 @@ def macro():
              f"alogic_in {into}", f"+ {digital} nwf_logic_in",
              f"alogic {digital}", f"+ {out_digital} nwf_logic_rtl",
              f"alogic_out {out_digital} [valid dout4 dout3 dout2 dout1 dout0] nwf_logic_out",
-             ".model nwf_logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=30p fall_delay=30p",
+             "* one threshold at half the supply, because a level between in_low and in_high is unknown and",
+             "* a clock edge through it would clock the logic twice (0 to x, then x to 1)",
+             ".model nwf_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=30p fall_delay=30p",
              '.model nwf_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nwf_logic.vvp"]',
              ".model nwf_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p",
              "", ".ends natwakeflash", ""]
     return "\n".join(lines)
 
 
-def comparator_device(name):
-    """Return the model and sizes of one device of nwf_comparator, as drawn there."""
+PREAMP = ("xmia", "xmra", "xmib", "xmrb", "xmta", "xmtb", "xrlp", "xrln", "xcnxp", "xcnxn", "xcnsp", "xcnsn")
+
+
+def preamp_devices():
+    """Return one slice's preamp device lines, copied from nwf_comparator."""
+    found = {}
     for line in (ROOT / "spice" / "nwf_comparator.spice").read_text().splitlines():
         fields = line.split()
-        if fields and fields[0] == name:
-            return " ".join(fields[5:])
-    raise SystemExit(f"make_levels: {name} is missing from nwf_comparator")
+        if fields and fields[0] in PREAMP:
+            found[fields[0]] = fields
+    missing = [name for name in PREAMP if name not in found]
+    if missing:
+        raise SystemExit(f"make_levels: {', '.join(missing)} missing from nwf_comparator")
+    return [found[name] for name in PREAMP]
+
+
+def runs(indices):
+    """Split sorted slice numbers into runs of at most four neighbours."""
+    groups, run = [], []
+    for k in indices:
+        if run and (k != run[-1] + 1 or len(run) == 4):
+            groups.append(run)
+            run = []
+        run.append(k)
+    return groups + [run]
+
+
+def full_slice(k):
+    return [f"xs{k} hp hn t{k} t{32 - k} pre lat q{k} qb{k} vdda vssa nwf_comparator"]
+
+
+def preamp_copy(k, count):
+    """Return the preamp of slice k drawn once for `count` slices, its devices multiplied by m.
+
+    ngspice applies m on an instance of nwf_comparator to none of the kit devices inside it,
+    so the copies are written device by device.
+    """
+    nodes = {"tp": f"t{k}", "tn": f"t{32 - k}"}
+    lines = []
+    for fields in preamp_devices():
+        name, rest = fields[0], fields[1:]
+        terminals = [nodes.get(node, node if node in ("hp", "hn", "pre", "vdda", "vssa") else f"{node}_{k}")
+                     for node in rest if "=" not in node and not node.startswith("sky130")]
+        model = [field for field in rest if field.startswith("sky130")]
+        sizes = [field for field in rest if "=" in field]
+        multiplier = [f"m={count}"] if count > 1 else []
+        lines.append(" ".join([f"{name}_{k}"] + terminals + model + sizes + multiplier))
+    return lines
+
+
+def preamp_groups(indices):
+    lines = []
+    for members in runs(indices):
+        k = members[len(members) // 2]
+        lines.append(f"* slices {members[0]} to {members[-1]}" if len(members) > 1 else f"* slice {k}")
+        lines += preamp_copy(k, len(members))
+    return lines
 
 
 def slice_load(tested=(31, 24, 16)):
-    """Return the slice bench's stand-in for the array: the other slices' preamp inputs, and ideal taps."""
-    lines = ["* stand-in for the comparator array in the slice bench (written by tools/make_levels.py)", "",
-             "* taps from ideal sources behind the ladder's mid-tap impedance"]
-    for k in range(1, 32):
-        lines.append(f"vtap{k} tap_source{k} 0 {{0.825+{k}*10.9375m}}")
-        lines.append(f"rtap{k} tap_source{k} t{k} 300")
-        lines.append(f"ctap{k} t{k} 0 3.17p")
-    lines += ["", "* the other slices' input pairs and tail switches as in nwf_comparator, drains on vdda,",
-              "* in groups of four drawn once with m=4 at the group's middle tap pair"]
-    device, tail = comparator_device("xmia"), comparator_device("xmta")
-    others = [k for k in range(1, 32) if k not in tested]
-    for group in range(0, len(others), 4):
-        members = others[group:group + 4]
-        k = members[len(members) // 2]
-        count = len(members)
-        lines += [f"* slices {', '.join(str(member) for member in members)}",
-                  f"xload_a{k} vdda hp load_sa{k} vssa {device} m={count}",
-                  f"xload_ra{k} vdda t{k} load_sa{k} vssa {device} m={count}",
-                  f"xload_ta{k} load_sa{k} pre vssa vssa {tail} m={count}",
-                  f"xload_b{k} vdda hn load_sb{k} vssa {device} m={count}",
-                  f"xload_rb{k} vdda t{32 - k} load_sb{k} vssa {device} m={count}",
-                  f"xload_tb{k} load_sb{k} pre vssa vssa {tail} m={count}"]
+    """Return the slice bench's array around the slices under test: the other slices' preamps and the wires."""
+    lines = ["* the array around the slices under test (written by tools/make_levels.py)", "",
+             "* slices under test"]
+    for k in tested:
+        lines += full_slice(k)
+        lines.append(f"cq{k} q{k} vssa {40 * WIRE_FF_PER_UM + 2:.1f}f")
+        lines.append(wire(f"qb{k}", 10))
+
+    # give each judged tap its second gate from the partner's preamp, the rest in runs with m
+    partners = [32 - k for k in tested if 32 - k != k]
+    lines += ["", "* the other slices' preamps: partners of the slices under test one by one, so that every",
+              "* judged tap drives its two gates, the rest in runs of neighbours drawn once with m"]
+    for k in partners:
+        lines += [f"* slice {k}"] + preamp_copy(k, 1)
+    lines += preamp_groups([k for k in range(1, 32) if k not in tested and k not in partners])
+
+    # load the shared lines and the taps as the array does
     stack = 31 * PITCH_UM + FEED_UM
-    lines += ["", "* wire along the stack", wire("hp", stack), wire("hn", stack), wire("pre", stack), wire("lat", stack), ""]
+    lines += ["", f"* hold nodes and clocks run the stack, {stack} um"]
+    lines += [wire(net, stack) for net in ("hp", "hn", "pre", "lat")]
+    lines += ["", "* taps run from the ladder to slices k and 32-k"]
+    lines += [wire(f"t{k}", abs(2 * k - 32) * PITCH_UM + FEED_UM) for k in range(1, 32)]
+    lines.append("")
     return "\n".join(lines)
 
 

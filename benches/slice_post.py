@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+"""Latch time constant of the slice deck's last cycle"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import latch  # noqa: E402
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.exists():
+        raise SystemExit(f"slice: {log} is missing")
+    fit, steps = latch.tau(latch.split_times(log.read_text()))
+    print("slice: tau of each octave " + " ".join(f"{1e12 * step:.1f}" for step in steps) + " ps", flush=True)
+    if fit is None:
+        raise SystemExit("slice: ln(split) is not straight from 100 to 800 mV, so there is no tau_ps")
+    print(f"tau_ps = {1e12 * fit:.2f}")
+
+
+if __name__ == "__main__":
+    main()
