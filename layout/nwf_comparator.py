@@ -94,7 +94,7 @@ COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
 RESISTOR_BOTTOM = 1.9
 PP_Y = 0.9
-PN_Y = 2.55
+PN_Y = 2.0
 CONTACT_OFFSET = 0.275
 P_CONTACT_OFFSET = 0.32
 
@@ -515,6 +515,8 @@ def build(path):
         right.translate(centre, 0)
         top.add(left, right)
     track_y, order = latch["track_y"], latch["order"]
+    if min(track_y[net] for pair in CROSSINGS for net in pair) - 0.25 < PN_Y + 0.15 + 0.3:
+        raise RuntimeError("a track crossing would meet the pn line in met3")
     for (first, second), (near_x, far_x) in CROSSINGS.items():
         draw_crossing(top, centre, track_y[first], track_y[second], near_x, far_x)
 
