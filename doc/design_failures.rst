@@ -58,6 +58,30 @@ Latch memory
    and a +0.1 LSB input was decided wrong. Output inverters now load both sides equally, followed
    by a NOR SR latch.
 
+Kick on the hold nodes as the latches fire
+   When lat rises the StrongARM tail pulls its source node down by about 0.8 V. In a saturated
+   slice the latch input on the high preamp output is inverted, and its Cgs drags that output
+   down by up to 0.3 V, which reaches the opposite hold node through the input device's Cgd.
+   Summed over the saturated slices this moved hp - hn by 11 mV at tt_27C_1v80 and 22 mV at
+   ff_85C_1v90 at +15 LSB, within 0.15 ns of the lat edge. Five cuts were simulated on the whole
+   array with DC inputs from -15 to +15 LSB:
+
+   * ideal capacitors from each hold node to the opposite preamp output, which cancel the input
+     devices' Cgd: 2 fF left 3.3 mV at tt, but the smallest MIM (1 x 1 um, 2.6 fF) over-neutralises
+     to -7 mV;
+   * a dummy NMOS on lat with its gate on each preamp output: it injects before the tail node
+     falls, so the kick stayed at 10 to 12 mV;
+   * NMOS cascodes with their gates on vdda between the pairs and the loads: the sign reversed and
+     6 to 10 mV remained;
+   * MIM cross caps of 1.3 x 1.3 um with same-side caps of 1 x 1 um, a difference of about 1.6 fF:
+     1.0 mV at tt, 2.6 mV at ss_m20C_1v70, 5.3 mV at ss_85C_1v70 and 7.3 mV at ff_85C_1v90;
+   * the same caps with the StrongARM inputs halved to 2/0.3, which halves the kick at its source:
+     1.4, 3.1, 4.5 and 5.6 mV at those corners.
+
+   The last cut is in the comparator. It misses the 3 mV design target at ss_85C_1v70 and
+   ff_85C_1v90, because the MIM's own corner (high capacitance at ss, low at ff) moves against
+   the input devices' Cgd, and that stays open.
+
 Ladder
 ------
 
@@ -92,6 +116,20 @@ Run time of the whole circuit
 Searches that ran twice
    Decks with both a .tran line and a `run` in their control block ran the transient twice. The
    control blocks now only set the thread count.
+
+KLU stalls on the slice bench
+   With a fourth comparator in the slice deck, KLU took about 30 Newton iterations a timepoint
+   (16,000 for 5 ns) where the sparse solver took 4. The slice bench uses the sparse solver.
+
+Multiplier on a comparator instance
+   ngspice applies m on an instance of nwf_comparator to none of the kit devices inside it (the
+   supply current of m = 8 equalled one slice), so grouped slices in the benches loaded the hold
+   nodes with an eighth of their capacitance. The grouped preamps of the slice bench are now
+   written device by device, each kit device with its own m, which ngspice does apply.
+
+Conditional netlist lines break the kit
+   A .if block on MC_MM_SWITCH in the slice deck made every parameter of the kit's models
+   undefined, so the slice bench keeps one netlist for nominal and mismatch runs.
 
 Search state lost between runs
    A bisection kept in control-language vectors lost them at each new transient, because vectors
