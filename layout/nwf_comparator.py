@@ -387,6 +387,11 @@ def order_tracks(lower, upper):
                 break
             spans.append((low, high))
         else:
+            # keep each outer crossing's met3 run clear of the next inner crossing's met3 riser
+            ordered = sorted(CROSSINGS, key=lambda pair: CROSSINGS[pair][0])
+            if any(min(position[net] for net in inner) - 1 <= position[outer[1]] <= max(position[net] for net in inner) + 1
+                   for inner, outer in zip(ordered, ordered[1:])):
+                continue
             spans.sort()
             if all(spans[index][1] < spans[index + 1][0] for index in range(len(spans) - 1)):
                 # keep the clock and the partner away from the latch's inner nodes
