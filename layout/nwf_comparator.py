@@ -62,8 +62,8 @@ LATCH_N = [
     ["qb", ("q", "xmb4"), "vssa", ("set", "xmb3"), "qb"],
 ]
 LATCH_P = [
-    ["vdda", ("resetb", "xmpp"), "setb"],
-    ["setb", ("lat", "xmrs"), "vdda", ("lat", "xmrp"), "xp"],
+    ["xp", ("lat", "xmrp"), "vdda", ("lat", "xmrs"), "setb"],
+    ["setb", ("resetb", "xmpp"), "vdda"],
     ["vdda", ("setb", "xmsp"), "set"],
     ["qb", ("q", "xmb2"), "qbp", ("set", "xmb1"), "vdda"],
 ]
