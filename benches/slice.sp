@@ -77,8 +77,8 @@ rgrid grid 0 1meg
 .meas tran vos_24_mv find v(vos24) at={t_end-1.6n}
 .meas tran vos_16_mv find v(vos16) at={t_end-1.6n}
 
-* time four octaves of the split in its exponential region; the post script fits tau to them
-.meas tran split100 when v(split)=0.1 rise=1 from={t_end+0.2n}
+* time two octaves of the split in its exponential region; the post script fits tau to them
+* Below 200 mV the common-mode fall of the outputs still shows in some samples.
 .meas tran split200 when v(split)=0.2 rise=1 from={t_end+0.2n}
 .meas tran split400 when v(split)=0.4 rise=1 from={t_end+0.2n}
 .meas tran split800 when v(split)=0.8 rise=1 from={t_end+0.2n}

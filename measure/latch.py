@@ -2,7 +2,7 @@
 import math
 import re
 
-LEVELS_V = (0.1, 0.2, 0.4, 0.8)
+LEVELS_V = (0.2, 0.4, 0.8)
 LINEAR_SPREAD = 0.15
 FIGURE = re.compile(r"^\s*(split\d+)\s*=\s*(\S+)")
 

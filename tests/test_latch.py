@@ -36,7 +36,7 @@ class Tau(unittest.TestCase):
         slow_first = exponential(30e-12)
         slow_first[1] += 10e-12
         fast_first = exponential(30e-12)
-        fast_first[2] -= 10e-12
+        fast_first[1] -= 10e-12
         self.assertIsNone(latch.tau(slow_first)[0])
         self.assertIsNone(latch.tau(fast_first)[0])
 
@@ -52,7 +52,7 @@ class Log(unittest.TestCase):
 
     def test_times_read_in_level_order(self):
         text = "\n".join(f"split{name} = {time:.6e}" for name, time in
-                         reversed(list(zip(("100", "200", "400", "800"), exponential(25e-12)))))
+                         reversed(list(zip(("200", "400", "800"), exponential(25e-12)))))
         self.assertEqual(latch.split_times(text), [float(f"{t:.6e}") for t in exponential(25e-12)])
 
     def test_missing_and_garbled_logs_fail(self):
