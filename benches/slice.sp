@@ -69,10 +69,10 @@ bvos16 vos16 0 v=1e3*v(acc16)
 
 * StrongARM output split of 31/1 in the last cycle, with a step of at most 10 ps there
 bsplit split 0 v=abs(v(xs31.setb)-v(xs31.resetb))
-vgrid grid 0 pulse(0 1 {t_end+0.3n} 10p 10p 10p 40p 23)
+vgrid grid 0 pulse(0 1 {t_end+0.3n} 10p 10p 10p 40p 40)
 rgrid grid 0 1meg
 
-.tran 100p {t_end+1.5n}
+.tran 100p {t_end+2n}
 .meas tran vos_mv find v(vos31) when v(searched)=0.5 rise=1
 .meas tran vos_24_mv find v(vos24) at={t_end-1.6n}
 .meas tran vos_16_mv find v(vos16) at={t_end-1.6n}
@@ -82,6 +82,9 @@ rgrid grid 0 1meg
 .meas tran split200 when v(split)=0.2 rise=1 from={t_end+0.2n}
 .meas tran split400 when v(split)=0.4 rise=1 from={t_end+0.2n}
 .meas tran split800 when v(split)=0.8 rise=1 from={t_end+0.2n}
+
+* The sparse solver, because KLU took thirty Newton iterations a timepoint on this deck.
+.option sparse
 
 .control
 set num_threads=1

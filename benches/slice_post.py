@@ -13,7 +13,13 @@ def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not log.exists():
         raise SystemExit(f"slice: {log} is missing")
-    fit, steps = latch.tau(latch.split_times(log.read_text()))
+    # a latch too slow to reach 800 mV in the run gives no tau, and its offset still stands
+    try:
+        times = latch.split_times(log.read_text())
+    except ValueError as error:
+        print(f"slice: no tau_ps, {error}", flush=True)
+        return
+    fit, steps = latch.tau(times)
     print("slice: tau of each octave " + " ".join(f"{1e12 * step:.1f}" for step in steps) + " ps", flush=True)
     if fit is None:
         print("slice: ln(split) is not straight from 200 to 800 mV, so there is no tau_ps", flush=True)
