@@ -1,5 +1,4 @@
 """nwf_comparator slice layout"""
-import itertools
 import math
 import sys
 from pathlib import Path
@@ -51,44 +50,14 @@ CAPACITORS = {
     "xcnsn": (1.0, 1.0, "pp", "hn"),
 }
 
-# left half of the latch from the outside in, a strip net between every two gates; the SR latch
-# sits next to the centre line to keep q and qb short, and the right half is the mirror image
-# of the left with every net and device swapped for its partner
-LATCH_N = [
-    ["vssa", ("lat", "xmlt"), "ls"],
-    ["xp", ("pp", "xmlp"), "ls", ("pp", "xmlp"), "xp"],
-    ["xp", ("resetb", "xmcp"), "setb"],
-    ["vssa", ("setb", "xmsn"), "set"],
-    ["qb", ("q", "xmb4"), "vssa", ("set", "xmb3"), "qb"],
-]
-LATCH_P = [
-    ["xp", ("lat", "xmrp"), "vdda", ("lat", "xmrs"), "setb"],
-    ["setb", ("resetb", "xmpp"), "vdda"],
-    ["vdda", ("setb", "xmsp"), "set"],
-    ["qb", ("q", "xmb2"), "qbp", ("set", "xmb1"), "vdda"],
-]
+# latch devices drawn mirrored: left half device and its partner on the right
 MIRROR_DEVICES = {
-    "xmb3": "xmq3", "xmb4": "xmq4", "xmsn": "xmtn", "xmcp": "xmcn", "xmlp": "xmln", "xmlt": "xmlt",
-    "xmb1": "xmq1", "xmb2": "xmq2", "xmsp": "xmtp", "xmrp": "xmrn", "xmrs": "xmrr", "xmpp": "xmpn",
+    "xmlp": "xmln", "xmcp": "xmcn", "xmpp": "xmpn", "xmrs": "xmrr", "xmrp": "xmrn", "xmsn": "xmtn",
+    "xmsp": "xmtp", "xmb1": "xmq1", "xmb2": "xmq2", "xmb3": "xmq3", "xmb4": "xmq4",
 }
-# cross-coupled nets change track at the centre line: (net, partner) with the x offsets of the crossing
-CROSSINGS = {("setb", "resetb"): (0.35, 0.95), ("q", "qb"): (1.45, 2.05)}
-CENTRE_NETS = {"lat", "ls"}
-# penalties for neighbouring tracks
-QUIET = {
-    frozenset(("lat", "setb")): 10, frozenset(("lat", "resetb")): 10, frozenset(("lat", "xp")): 5,
-    frozenset(("ls", "setb")): 2, frozenset(("ls", "resetb")): 2, frozenset(("set", "setb")): 1,
-    frozenset(("setb", "resetb")): 8, frozenset(("q", "qb")): 4,
-}
-INTERNAL = {"qp", "qbp"}
 
 # floorplan (um)
-LATCH_SOURCE_DRAIN = 0.6
-LATCH_GAP = 0.6
-CENTRE_GAP = 4.6
-TRACK_PITCH = 0.55
 RAIL_VSSA = (0.0, 0.49)
-N_BOTTOM = 0.9
 QUAD_GAP = 2.0
 COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
@@ -96,17 +65,12 @@ RESISTOR_BOTTOM = 1.9
 PP_Y = 0.9
 PN_Y = 2.0
 CONTACT_OFFSET = 0.275
-P_CONTACT_OFFSET = 0.32
 
 
 def finger_width(name):
     kind, width, length, fingers = DEVICES[name]
     return width / fingers
 
-
-# the n band hangs from its widest finger, and the channel starts above its gate contacts
-N_TOP = N_BOTTOM + max(finger_width(item[1]) for string in LATCH_N for item in string[1::2])
-TRACK_BOTTOM = N_TOP + CONTACT_OFFSET + 0.175 + 0.14 + 0.16
 
 
 def rotated(top, draw, x, y):
@@ -271,200 +235,201 @@ def draw_resistors(top, x_left, rail_vdda):
     return points, heads["vdda"][1][2]
 
 
-def latch_terminals(top, strings, kind, x_start, edge_y, sense, gaps, rail_vdda_y=None):
-    """Draw one band of latch diffusions and return the terminals that need the channel."""
-    terminals, extent = [], []
-    x = x_start
-    for index, string in enumerate(strings):
-        gate_names = [item[1] for item in string[1::2]]
-        widths = {finger_width(name) for name in gate_names}
-        if len(widths) != 1:
-            raise ValueError(f"{gate_names} share a diffusion and need one width")
-        finger = widths.pop()
-        lengths = [DEVICES[name][2] for name in gate_names]
-        y0 = edge_y - finger if sense == "n" else edge_y
-        offset = CONTACT_OFFSET if sense == "n" else P_CONTACT_OFFSET
-        extend = offset + 0.14
-        # End strips are drawn narrow to keep their junctions small; their drops stay where a
-        # full strip would put them, so the pitch of the drops is unchanged.
-        trim = LATCH_SOURCE_DRAIN - kit.SOURCE_DRAIN
-        info = kit.diffusion_string(
-            top, x + trim, y0, finger, lengths, kind=kind, source_drain=LATCH_SOURCE_DRAIN,
-            extend_top=extend if sense == "n" else 0.13, extend_bottom=extend if sense == "p" else 0.13,
-            end_width=kit.SOURCE_DRAIN)
-        contact_y = edge_y + offset if sense == "n" else edge_y - offset
-        drops = list(info["strips"])
-        drops[0] = x + LATCH_SOURCE_DRAIN / 2
-        drops[-1] = info["diff"][2] + trim - LATCH_SOURCE_DRAIN / 2
-        for strip_x, drop_x, net in zip(info["strips"], drops, string[0::2]):
-            if net in INTERNAL:
-                continue
-            if net in ("vssa", "vdda"):
-                rail_y = sum(RAIL_VSSA) / 2 if sense == "n" else rail_vdda_y
-                rect(top, "li", strip_x - 0.085, min(rail_y, y0), strip_x + 0.085, max(rail_y, y0 + finger))
-                continue
-            kit.mcon(top, strip_x, y0 + finger / 2)
-            rect(top, "met1", min(strip_x, drop_x) - 0.13, y0 + finger / 2 - 0.16, max(strip_x, drop_x) + 0.13, y0 + finger / 2 + 0.16)
-            terminals.append((net, drop_x, y0 + finger / 2))
-        for (low, high), (net, name) in zip(info["gates"], string[1::2]):
-            gate_x = (low + high) / 2
-            kit.poly_contact(top, gate_x, contact_y)
-            kit.mcon(top, gate_x, contact_y)
-            terminals.append((net, gate_x, contact_y))
-        extent.append(info["diff"])
-        if index < len(strings) - 1:
-            x = info["diff"][2] + trim + gaps[index]
-    return terminals, extent
+# latch rows (um above the vssa rail's bottom edge)
+N1_Y = 1.3
+N2_Y = 3.0
+OUT_N_Y = 3.5
+P1_Y = 5.1
+P2_Y = 6.5
+WELL_BOTTOM = 4.65
+LATCH_TAP = (7.8, 8.2)
+LATCH_HALF = 5.3
+SR_CONTACT_Y = 3.15
+Q_Y = 4.5
+QB_Y = 2.75
+CROSS_LOW = 4.3
+CROSS_HIGH = 4.77
+LAT_TOP = 7.33
 
 
-def string_terminals(strings, x_start, gaps):
-    """Terminal x positions of a band of diffusions, without drawing it."""
-    terminals, x = [], x_start
-    for index, string in enumerate(strings):
-        gates = string[1::2]
-        for position, net in enumerate(string[0::2]):
-            if net not in INTERNAL | {"vssa", "vdda"}:
-                terminals.append((net, x + LATCH_SOURCE_DRAIN / 2, 0.0))
-            x += LATCH_SOURCE_DRAIN
-            if position < len(gates):
-                length = DEVICES[gates[position][1]][2]
-                if gates[position][0] not in ("pp", "pn"):
-                    terminals.append((gates[position][0], x + length / 2, 0.0))
-                x += length
-        if index < len(strings) - 1:
-            x += gaps[index]
-    return terminals, x - x_start
+def string(cell, x0, y0, names, kind, source_drain=kit.SOURCE_DRAIN, end_width=None):
+    """One diffusion of several gates, each device at its schematic finger width."""
+    widths = {finger_width(name) for name in names}
+    if len(widths) != 1:
+        raise ValueError(f"{names} share a diffusion and need one width")
+    lengths = [DEVICES[name][2] for name in names]
+    return kit.diffusion_string(cell, x0, y0, widths.pop(), lengths, kind=kind, source_drain=source_drain, end_width=end_width)
 
 
-def spread_gaps(lower):
-    """Find the narrowest gaps and inward shift of the p diffusions that leave the channel routable."""
-    free = len(LATCH_P) - 1
-    steps = [round(LATCH_GAP + 0.2 * step, 2) for step in range(13)]
-    shifts = [round(0.2 * step, 2) for step in range(11)]
-    choices = itertools.product(shifts, itertools.product(steps, repeat=free))
-    for shift, gaps in sorted(choices, key=lambda choice: (choice[0] + sum(choice[1]), choice)):
-        _, width = string_terminals(LATCH_P, 0.0, gaps)
-        upper, _ = string_terminals(LATCH_P, -CENTRE_GAP / 2 - shift - width, gaps)
-        try:
-            order_tracks(lower, upper)
-        except RuntimeError:
-            continue
-        return list(gaps), width, shift
-    raise RuntimeError("no spacing of the p diffusions leaves the channel routable")
+def gate_contact(cell, x, y, gate, metal=True):
+    """Poly contact at (x, y) joined to a vertical gate, with an mcon on top if asked."""
+    low, high = gate
+    kit.poly_contact(cell, x, y)
+    rect(cell, "poly", min(low, x - 0.165), y - 0.135, max(high, x + 0.165), y + 0.135)
+    if metal:
+        kit.mcon(cell, x, y)
 
 
-def order_tracks(lower, upper):
-    """Order the channel's nets so that no rising line meets a falling one of another net.
+def draw_latch_half(half):
+    """Left half of the StrongARM, its output inverter and one SR latch gate, about x = 0."""
+    # tail and input fingers, sharing ls at the centre line
+    n1 = string(half, -1.765, N1_Y, ["xmlt", "xmlp", "xmlp"], "n")
+    n1_mid = N1_Y + finger_width("xmlt") / 2
+    vssa_x, ls_outer, xp_x, ls_centre = n1["strips"]
+    lat_gate, pp_outer, pp_inner = n1["gates"]
 
-    The two tracks of a cross-coupled pair are at most one track apart, and that track must
-    belong to a net that does not cross, so that the crossings at the centre line stay clear
-    of each other. Among the orders left, neighbours that couple badly are avoided.
-    """
-    nets = sorted({net for net, _, _ in lower + upper})
-    below = set()
-    for net_low, x_low, _ in lower:
-        for net_high, x_high, _ in upper:
-            if net_low != net_high and abs(x_low - x_high) < 0.5:
-                below.add((net_low, net_high))
-    paired = {net for pair in CROSSINGS for net in pair}
-    remaining = set(nets)
-    while remaining:
-        free = [net for net in remaining if not any(high == net and low in remaining for low, high in below)]
-        if not free:
-            raise RuntimeError("channel constraints form a loop")
-        remaining -= set(free)
-    best = None
-    for order in itertools.permutations(nets):
-        position = {net: index for index, net in enumerate(order)}
-        if not all(position[low] < position[high] for low, high in below):
-            continue
+    # cross-coupled NMOS above the inputs, cross-coupled PMOS above it on the same gate
+    n2 = string(half, -1.175, N2_Y, ["xmcp"], "n")
+    p1 = string(half, -1.175, P1_Y, ["xmpp"], "p")
+    setb_x, _ = n2["strips"]
+    rect(half, "poly", n2["gates"][0][0], N2_Y, n2["gates"][0][1], P1_Y + finger_width("xmpp"))
 
-        # a crossing may span one track of a net that crosses nothing, and crossings must not overlap
-        spans = []
-        for first, second in CROSSINGS:
-            low, high = sorted((position[first], position[second]))
-            if high - low > 2 or (high - low == 2 and order[low + 1] in paired):
-                break
-            spans.append((low, high))
-        else:
-            # keep each outer crossing's met3 run clear of the next inner crossing's met3 riser
-            ordered = sorted(CROSSINGS, key=lambda pair: CROSSINGS[pair][0])
-            if any(min(position[net] for net in inner) - 1 <= position[outer[1]] <= max(position[net] for net in inner) + 1
-                   for inner, outer in zip(ordered, ordered[1:])):
-                continue
-            spans.sort()
-            if all(spans[index][1] < spans[index + 1][0] for index in range(len(spans) - 1)):
-                # keep the clock and the partner away from the latch's inner nodes
-                cost = sum(QUIET.get(frozenset(pair), 0) for pair in zip(order, order[1:]))
-                if best is None or cost < best[0]:
-                    best = (cost, list(order))
-    if best is not None:
-        return best[1]
-    raise RuntimeError("the channel cannot be ordered")
+    # reset PMOS, setb strip above the cross-coupled pair's
+    p2 = string(half, -2.055, P2_Y, ["xmrp", "xmrs"], "p")
+
+    # output inverter on one gate
+    out_n = string(half, -3.115, OUT_N_Y, ["xmsn"], "n")
+    out_p = string(half, -3.115, P1_Y, ["xmsp"], "p")
+    rect(half, "poly", out_n["gates"][0][0], OUT_N_Y, out_n["gates"][0][1], P1_Y)
+
+    # SR latch NOR: q and set gates run through both diffusions
+    sr_n = string(half, -5.165, OUT_N_Y, ["xmb4", "xmb3"], "n", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
+    sr_p = string(half, -5.165, P1_Y, ["xmb2", "xmb1"], "p", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
+    for (low, high) in sr_n["gates"]:
+        rect(half, "poly", low, OUT_N_Y, high, P1_Y)
+
+    # implants over each band, one well over the PMOS
+    rect(half, "nsdm", -5.29, N1_Y - 0.125, 0.0, OUT_N_Y + 0.5 + 0.125)
+    rect(half, "psdm", -5.29, P1_Y - 0.125, 0.0, P1_Y + 2.0 + 0.125)
+    rect(half, "nwell", -5.4, WELL_BOTTOM, 0.0, LATCH_TAP[1] + 0.18)
+
+    # vssa strips down to the rail, vdda strips up to the tap
+    for x, low in ((vssa_x, N1_Y), (out_n["strips"][0], OUT_N_Y), (sr_n["strips"][1], OUT_N_Y)):
+        rect(half, "li", x - 0.085, 0.3, x + 0.085, low + 0.25)
+    for x, low in ((p1["strips"][1], P1_Y), (p2["strips"][1], P2_Y), (out_p["strips"][0], P1_Y), (sr_p["strips"][2], P1_Y)):
+        rect(half, "li", x - 0.085, low + 0.25, x + 0.085, sum(LATCH_TAP) / 2)
+
+    # ls: one met1 bar through the tail and input strips
+    for x in (ls_outer, ls_centre):
+        kit.mcon(half, x, n1_mid - 0.25, vertical=False)
+    rect(half, "met1", ls_outer, n1_mid - 0.335, ls_centre, n1_mid - 0.165)
+
+    # pp gates from below, on to the met3 line
+    contact_y = N1_Y - 0.35
+    for gate in (pp_outer, pp_inner):
+        gate_contact(half, (gate[0] + gate[1]) / 2, contact_y, gate, metal=False)
+        rect(half, "poly", gate[0], contact_y, gate[1], N1_Y)
+    rect(half, "li", (pp_outer[0] + pp_outer[1]) / 2 - 0.165, contact_y - 0.085, (pp_inner[0] + pp_inner[1]) / 2, contact_y + 0.085)
+    rect(half, "npc", -1.1, contact_y - 0.185, 0.0, contact_y + 0.185)
+    kit.stack(half, (pp_outer[0] + pp_outer[1]) / 2, contact_y, "met3")
+
+    # lat: tail gate from above, across the centre and up in met3
+    lat_y = N2_Y - 0.4
+    lat_x = lat_gate[0] + 0.025
+    kit.poly_contact(half, lat_x, lat_y)
+    rect(half, "poly", lat_gate[0], N1_Y + 1.0, lat_gate[1], lat_y)
+    rect(half, "li", lat_x, lat_y - 0.085, 0.0, lat_y + 0.085)
+    rect(half, "li", -0.085, lat_y - 0.085, 0.0, 3.6)
+    kit.stack(half, 0.0, 3.6, "met3")
+    rect(half, "met3", -0.15, 3.6, 0.0, LAT_TOP)
+    kit.via1(half, 0.0, LAT_TOP)
+    kit.via2(half, 0.0, LAT_TOP)
+
+    # lat to the reset PMOS: one poly bar over both gates
+    reset_low, reset_high = p2["gates"]
+    rect(half, "poly", reset_low[0], P2_Y + 0.6, -0.875, P2_Y + 0.75)
+    kit.poly_contact(half, -1.04, LAT_TOP)
+    kit.mcon(half, -1.04, LAT_TOP, vertical=False)
+    rect(half, "met1", -1.04, LAT_TOP - 0.085, 0.0, LAT_TOP + 0.085)
+
+    # xp: input drain, cross-coupled source and reset drain
+    kit.mcon(half, xp_x, N1_Y + 0.8)
+    kit.mcon(half, xp_x, N2_Y + 0.5)
+    rect(half, "met1", xp_x - 0.085, N1_Y + 0.8, xp_x + 0.085, N2_Y + 0.5)
+    xp_reset = p2["strips"][0]
+    kit.mcon(half, xp_reset, P2_Y + 0.25)
+    rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_x, N1_Y + 0.885)
+    rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_reset + 0.085, P2_Y + 0.25)
+
+    # setb: one met1 strap over the three setb strips
+    for y in (N2_Y + 0.5, P1_Y + 0.5, P2_Y + 0.25):
+        kit.mcon(half, setb_x, y)
+    rect(half, "met1", setb_x - 0.085, N2_Y + 0.5, setb_x + 0.085, P2_Y + 0.25)
+
+    # setb to the inverter gate, contacted above the PMOS beside its drain
+    inverter_gate = out_p["gates"][0]
+    setb_y = P1_Y + 1.35
+    gate_contact(half, -2.45, setb_y, inverter_gate)
+    rect(half, "poly", inverter_gate[0], P1_Y + 1.0, inverter_gate[1], setb_y)
+    kit.via1(half, -2.45, setb_y)
+    kit.via1(half, setb_x, setb_y)
+    rect(half, "met2", -2.45, setb_y - 0.07, setb_x, setb_y + 0.07)
+
+    # set: inverter drains to the SR latch's set gate
+    set_x = out_n["strips"][1]
+    kit.mcon(half, set_x, OUT_N_Y + 0.25)
+    kit.mcon(half, set_x, P1_Y + 0.5)
+    rect(half, "met1", set_x - 0.085, SR_CONTACT_Y - 0.085, set_x + 0.085, P1_Y + 0.5)
+    q_gate, set_gate = sr_n["gates"]
+    gate_contact(half, (set_gate[0] + set_gate[1]) / 2, SR_CONTACT_Y, set_gate, metal=False)
+    kit.mcon(half, (set_gate[0] + set_gate[1]) / 2, SR_CONTACT_Y, vertical=False)
+    rect(half, "met1", (set_gate[0] + set_gate[1]) / 2, SR_CONTACT_Y - 0.085, set_x + 0.085, SR_CONTACT_Y + 0.085)
+    rect(half, "poly", set_gate[0], SR_CONTACT_Y, set_gate[1], OUT_N_Y)
+
+    # q gate contact, reached from the other half
+    gate_contact(half, (q_gate[0] + q_gate[1]) / 2, SR_CONTACT_Y, q_gate)
+    rect(half, "poly", q_gate[0], SR_CONTACT_Y, q_gate[1], OUT_N_Y)
+    kit.via1(half, (q_gate[0] + q_gate[1]) / 2, SR_CONTACT_Y)
+
+    # qb: both NMOS drains and the series PMOS drain
+    qb_outer, _, qb_inner = sr_n["strips"]
+    for x in (qb_outer, qb_inner):
+        kit.mcon(half, x, OUT_N_Y + 0.25)
+    kit.mcon(half, qb_outer, P1_Y + 1.0)
+    rect(half, "met1", qb_outer - 0.085, OUT_N_Y + 0.165, qb_inner, OUT_N_Y + 0.335)
+    rect(half, "met1", qb_outer - 0.085, OUT_N_Y + 0.25, qb_outer + 0.085, P1_Y + 1.0)
+    return {"q_gate": (q_gate[0] + q_gate[1]) / 2, "qb": qb_outer}
 
 
-def draw_latch_half(half, p_gaps, p_shift, p_bottom, well_tap_y):
-    """Draw the left half of the latch about x = 0, with its channel."""
-    n_gaps = [LATCH_GAP] * (len(LATCH_N) - 1)
-    _, n_width = string_terminals(LATCH_N, 0.0, n_gaps)
-    _, p_width = string_terminals(LATCH_P, 0.0, p_gaps)
-    lower, n_boxes = latch_terminals(half, LATCH_N, "n", -CENTRE_GAP / 2 - n_width, N_TOP, "n", n_gaps)
-    upper, p_boxes = latch_terminals(half, LATCH_P, "p", -CENTRE_GAP / 2 - p_shift - p_width, p_bottom, "p", p_gaps, well_tap_y)
+def draw_latch(top, centre):
+    """Both halves about the centre line, then the crossings that cannot be mirrored."""
+    half = gdstk.Cell("latch_half")
+    points = draw_latch_half(half)
+    for polygon in half.polygons:
+        left = polygon.copy()
+        left.translate(centre, 0)
+        right = polygon.copy()
+        right.mirror((0, 0), (0, 1))
+        right.translate(centre, 0)
+        top.add(left, right)
 
-    # input pair gates drop to the met3 lines below the band
-    rising, input_gates = [], []
-    for net, x_point, y_point in lower:
-        if net in ("pp", "pn"):
-            kit.via1(half, x_point, y_point)
-            rect(half, "met2", x_point - 0.07, PP_Y - 0.185, x_point + 0.07, y_point)
-            input_gates.append(x_point)
-        else:
-            rising.append((net, x_point, y_point))
+    # cross-coupled gates: resetb on the left gate from below, setb on the right gate from above
+    gate = (-0.885, -0.735)
+    setb_x, xp_x = -1.03, -0.59
+    for sign, y in ((-1, CROSS_LOW), (1, CROSS_HIGH)):
+        x_gate = centre + sign * 0.81
+        x_via = centre + sign * 0.3
+        kit.poly_contact(top, x_gate, y)
+        rect(top, "li", min(x_gate, x_via), y - 0.085, max(x_gate, x_via), y + 0.085)
+        kit.mcon(top, x_via, y, vertical=False)
+        rect(top, "met1", x_via, y - 0.085, centre - sign * (-setb_x), y + 0.085)
 
-    order = order_tracks(rising, upper)
-    track_y = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, net in enumerate(order)}
-    span, landed = {}, {}
-    for net, x_point, y_point in rising + upper:
-        y = track_y[net]
-        kit.via1_narrow(half, x_point, y_point)
-        rect(half, "met2", x_point - 0.07, min(y, y_point), x_point + 0.07, max(y, y_point))
+    # q in met2 and qb in met3, each from its NOR to the other half's gate
+    q_gate, qb_x = points["q_gate"], points["qb"]
+    kit.via1(top, centre - qb_x, Q_Y)
+    rect(top, "met2", centre + q_gate - 0.07, SR_CONTACT_Y, centre + q_gate + 0.07, Q_Y + 0.07)
+    rect(top, "met2", centre + q_gate - 0.07, Q_Y - 0.07, centre - qb_x, Q_Y + 0.07)
+    kit.via1(top, centre + qb_x, 5.0)
+    kit.via2(top, centre + qb_x, 5.0)
+    rect(top, "met3", centre + qb_x - 0.15, QB_Y - 0.15, centre + qb_x + 0.15, 5.0)
+    rect(top, "met3", centre + qb_x - 0.15, QB_Y - 0.15, centre - q_gate + 0.15, QB_Y + 0.15)
+    rect(top, "met3", centre - q_gate - 0.15, QB_Y - 0.15, centre - q_gate + 0.15, SR_CONTACT_Y)
+    kit.via2(top, centre - q_gate, SR_CONTACT_Y)
 
-        # lines of one net closer than a via pitch share one via on the track
-        near = [x for x in landed.setdefault(net, []) if abs(x - x_point) < 0.5]
-        if near:
-            rect(half, "met2", min(near[0], x_point) - 0.07, y - 0.16, max(near[0], x_point) + 0.07, y + 0.16)
-        else:
-            kit.via1_narrow(half, x_point, y)
-            landed[net].append(x_point)
-        low, high = span.get(net, (x_point, x_point))
-        span[net] = (min(low, x_point), max(high, x_point))
-
-    # tracks: centre nets meet their mirror image, crossing nets stop where their crossing starts
-    ends = {net: 0.0 for net in CENTRE_NETS}
-    for (first, second), (near_x, far_x) in CROSSINGS.items():
-        ends[first], ends[second] = -near_x - 0.13, -far_x - 0.13
-    for net, (low, high) in span.items():
-        rect(half, "met1", low - 0.13, track_y[net] - 0.085, ends.get(net, high) + 0.13, track_y[net] + 0.085)
-    return {
-        "order": order, "track_y": track_y, "span": span, "input_gates": input_gates,
-        "n_width": n_width, "p_width": p_width,
-        "n_bottom": min(box[1] for box in n_boxes),
-    }
-
-
-def draw_crossing(top, centre, y_first, y_second, near_x, far_x):
-    """Swap two tracks at the centre line: the first net jogs in met2, the second in met3."""
-    kit.via1(top, centre - near_x, y_first)
-    kit.via1(top, centre - near_x, y_second)
-    rect(top, "met2", centre - near_x - 0.07, min(y_first, y_second), centre - near_x + 0.07, max(y_first, y_second))
-    rect(top, "met1", centre - near_x - 0.16, y_second - 0.085, centre + far_x, y_second + 0.085)
-
-    kit.via1(top, centre - far_x, y_second)
-    kit.via2(top, centre - far_x, y_second)
-    kit.via1(top, centre + near_x, y_first)
-    kit.via2(top, centre + near_x, y_first)
-    rect(top, "met3", centre - far_x - 0.15, y_second - 0.15, centre + near_x + 0.15, y_second + 0.15)
-    rect(top, "met3", centre + near_x - 0.25, min(y_first, y_second) - 0.25, centre + near_x + 0.25, max(y_first, y_second) + 0.25)
+    # well tap and its rail over the latch
+    kit.tap(top, centre - LATCH_HALF + 0.2, LATCH_TAP[0], centre + LATCH_HALF - 0.2, LATCH_TAP[1], "n")
+    kit.cuts(top, "mcon", centre - LATCH_HALF + 0.3, LATCH_TAP[0] + 0.05, centre + LATCH_HALF - 0.3, LATCH_TAP[1] - 0.05, kit.CONTACT, kit.MCON_PITCH)
+    return {"lat": (centre, 5.5), "q": (centre + 2.0, Q_Y), "qb": (centre + 2.0, QB_Y)}
 
 
 def check_mirror():
@@ -477,17 +442,11 @@ def check_mirror():
 def build(path):
     library = gdstk.Library("nwf_comparator")
     top = library.new_cell("nwf_comparator")
+    check_mirror()
 
     # loads on the left
-    x = 0.4
-    track_count = len({net for string in LATCH_N + LATCH_P for net in string[0::2] if net not in INTERNAL | {"vssa", "vdda"}}
-                      | {item[0] for string in LATCH_N + LATCH_P for item in string[1::2]} - {"pp", "pn"})
-    p_contact = TRACK_BOTTOM + (track_count - 1) * TRACK_PITCH + 0.16 + 0.14 + 0.175
-    p_bottom = p_contact + P_CONTACT_OFFSET
-    p_top = p_bottom + max(finger_width(item[1]) for string in LATCH_P for item in string[1::2])
-    well_tap = (p_top + 0.3, p_top + 0.71)
-    rail_vdda_y = (well_tap[0] - 0.06, well_tap[1] + 0.04)
-    load_points, load_right = draw_resistors(top, x, rail_vdda_y)
+    rail_vdda_y = (8.9, 9.4)
+    load_points, load_right = draw_resistors(top, 0.4, rail_vdda_y)
 
     # input pairs, pair A in one column and pair B in the next
     quad_left = load_right + 2.4
@@ -503,60 +462,28 @@ def build(path):
     pre_a, pre_b = column_a["pre"], column_b["pre"]
     pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
 
-    # latch: left half drawn once, right half as its mirror image
-    check_mirror()
-    channel_lower, n_width = string_terminals(LATCH_N, 0.0, [LATCH_GAP] * (len(LATCH_N) - 1))
-    channel_lower = [(net, x - CENTRE_GAP / 2 - n_width, y) for net, x, y in channel_lower]
-    p_gaps, p_width, p_shift = spread_gaps(channel_lower)
-    p_width += p_shift
-    centre = column_b["right"] + 1.5 + max(n_width, p_width) + CENTRE_GAP / 2
-    half = gdstk.Cell("latch_half")
-    latch = draw_latch_half(half, p_gaps, p_shift, p_bottom, sum(well_tap) / 2)
-    for polygon in half.polygons:
-        left = polygon.copy()
-        left.translate(centre, 0)
-        right = polygon.copy()
-        right.mirror((0, 0), (0, 1))
-        right.translate(centre, 0)
-        top.add(left, right)
-    track_y, order = latch["track_y"], latch["order"]
-    if min(track_y[net] for pair in CROSSINGS for net in pair) - 0.25 < PN_Y + 0.15 + 0.3:
-        raise RuntimeError("a track crossing would meet the pn line in met3")
-    for (first, second), (near_x, far_x) in CROSSINGS.items():
-        draw_crossing(top, centre, track_y[first], track_y[second], near_x, far_x)
+    # latch right of the pairs
+    centre = column_b["right"] + 1.0 + LATCH_HALF
+    ports = draw_latch(top, centre)
 
-    # input pair gates on the lower met3 line, pp on the left and pn on the right
-    latch_right = centre + CENTRE_GAP / 2 + max(n_width, p_width)
-    for x in latch["input_gates"]:
-        kit.via2(top, centre + x, PP_Y)
-        kit.via2(top, centre - x, PP_Y)
+    # pp and pn swap lines at the centre, so that each half sees its own input on the lower line
+    rect(top, "met3", load_points["pp"] - 0.15, PP_Y - 0.15, centre + 0.15, PP_Y + 0.15)
+    rect(top, "met3", centre - 0.15, PP_Y - 0.15, centre + 0.15, PN_Y + 0.15)
+    rect(top, "met3", centre - 0.15, PN_Y - 0.15, centre + LATCH_HALF, PN_Y + 0.15)
+    rect(top, "met3", load_points["pn"] - 0.15, PN_Y - 0.15, centre - 0.75, PN_Y + 0.15)
+    kit.via3(top, centre - 0.75, PN_Y)
+    rect(top, "met4", centre - 0.9, PP_Y - 0.15, centre - 0.6, PN_Y + 0.15)
+    rect(top, "met4", centre - 0.9, PP_Y - 0.15, centre + 0.9, PP_Y + 0.15)
+    kit.via3(top, centre + 0.75, PP_Y)
+    rect(top, "met3", centre + 0.5, PP_Y - 0.15, centre + LATCH_HALF, PP_Y + 0.15)
 
-    # pp and pn swap lines at the centre, so that each half sees the same line above the same nodes
-    rect(top, "met3", load_points["pp"] - 0.15, PP_Y - 0.15, centre + 1.15, PP_Y + 0.15)
-    rect(top, "met3", centre + 0.85, PP_Y - 0.15, centre + 1.15, PN_Y + 0.15)
-    rect(top, "met3", centre + 0.85, PN_Y - 0.15, latch_right, PN_Y + 0.15)
-    rect(top, "met3", load_points["pn"] - 0.15, PN_Y - 0.15, centre - 1.0, PN_Y + 0.15)
-    kit.via3(top, centre - 1.0, PN_Y)
-    rect(top, "met4", centre - 1.15, PP_Y - 0.15, centre - 0.85, PN_Y + 0.15)
-    rect(top, "met4", centre - 1.15, PP_Y - 0.15, centre + 2.0, PP_Y + 0.15)
-    kit.via3(top, centre + 2.0, PP_Y)
-    rect(top, "met3", centre + 2.0, PP_Y - 0.15, latch_right, PP_Y + 0.15)
-
-    # well over the p band, implants over each band, ties and rails
-    right = latch_right + 1.2
-    latch_left = centre - CENTRE_GAP / 2 - max(n_width, p_width)
-    well_left, well_right = latch_left - 0.6, latch_right + 0.6
-    rect(top, "nwell", well_left, p_bottom - 0.3, well_right, rail_vdda_y[1] + 0.14)
-    n_half = CENTRE_GAP / 2 + n_width + 0.125
-    p_half = CENTRE_GAP / 2 + p_width + 0.125
-    rect(top, "nsdm", centre - n_half, latch["n_bottom"] - 0.125, centre + n_half, N_TOP + 0.125)
-    rect(top, "psdm", centre - p_half, p_bottom - 0.125, centre + p_half, p_top + 0.125)
-    kit.tap(top, well_left + 0.3, well_tap[0], well_right - 0.3, well_tap[1], "n")
-    kit.cuts(top, "mcon", well_left + 0.4, well_tap[0] + 0.05, well_right - 0.4, well_tap[1] - 0.05, kit.CONTACT, kit.MCON_PITCH)
+    # substrate tie, rails and the latch's well tap up to its rail
+    right = centre + LATCH_HALF + 0.4
     kit.tap(top, 0.2, 0.04, right - 0.2, 0.45, "p")
     kit.cuts(top, "mcon", 0.3, 0.09, right - 0.3, 0.4, kit.CONTACT, kit.MCON_PITCH)
     rect(top, "met1", 0.0, RAIL_VSSA[0], right, RAIL_VSSA[1])
     rect(top, "met1", 0.0, rail_vdda_y[0], right, rail_vdda_y[1])
+    rect(top, "met1", centre - LATCH_HALF + 0.2, LATCH_TAP[0] - 0.05, centre + LATCH_HALF - 0.2, rail_vdda_y[1])
 
     # port labels on metal
     kit.label(top, "vssa", "met1", 1.0, sum(RAIL_VSSA) / 2)
@@ -566,12 +493,12 @@ def build(path):
     kit.label(top, "hn", "met1", *column_b["hold"])
     kit.label(top, "tn", "met1", *column_b["tap"])
     kit.label(top, "pre", "met1", (pre_line[0] + pre_line[2]) / 2, (pre_line[1] + pre_line[3]) / 2)
-    for net in ("lat", "q", "qb"):
-        kit.label(top, net, "met1", centre + latch["span"][net][0], track_y[net])
+    kit.label(top, "lat", "met3", *ports["lat"])
+    kit.label(top, "q", "met2", *ports["q"])
+    kit.label(top, "qb", "met3", *ports["qb"])
 
     library.write_gds(path)
-    width = right
-    print(f"nwf_comparator: {width:.2f} x {rail_vdda_y[1]:.2f} um, latch centre at x = {centre:.2f} um, channel order {' '.join(order)}")
+    print(f"nwf_comparator: {right:.2f} x {rail_vdda_y[1]:.2f} um, latch centre at x = {centre:.2f} um")
 
 
 if __name__ == "__main__":
