@@ -58,7 +58,9 @@ MIRROR_DEVICES = {
 
 # floorplan (um)
 RAIL_VSSA = (0.0, 0.49)
-QUAD_GAP = 2.0
+QUAD_GAP = 0.8
+LOAD_GAP = 1.4
+LATCH_GAP = 0.9
 COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
 RESISTOR_BOTTOM = 1.9
@@ -449,7 +451,7 @@ def build(path):
     load_points, load_right = draw_resistors(top, 0.4, rail_vdda_y)
 
     # input pairs, pair A in one column and pair B in the next
-    quad_left = load_right + 2.4
+    quad_left = load_right + LOAD_GAP
     finger = finger_width("xmia")
     column_a = draw_quad_column(
         top, quad_left,
@@ -463,7 +465,7 @@ def build(path):
     pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
 
     # latch right of the pairs
-    centre = column_b["right"] + 1.0 + LATCH_HALF
+    centre = column_b["right"] + LATCH_GAP + LATCH_HALF
     ports = draw_latch(top, centre)
 
     # pp and pn swap lines at the centre, so that each half sees its own input on the lower line
