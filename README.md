@@ -47,6 +47,18 @@ The power and power-down current leave out the logic, which runs as RTL. wake_ns
 
 The references are 1.25 V and 0.75 V rather than 0.4 V apart, so that the widest trim codes have room for every series resistance at the slow corners.
 
+## Noise, stability and start-up
+
+The design has no feedback amplifier and no self-biased block. The preamplifier tails are clocked switches with no bias network, and the only loops are the latches, so there is no stability or start-up row. ngspice has no periodic noise analysis, so the noise is an estimate: `make noise` runs .noise on one slice with pre held on, and gives an input-referred preamplifier noise of 0.47 to 1.06 mV rms over the four corners (schematic, integrated to 1 GHz). The kT/C noise of the hold nodes is 76 to 91 uV rms. Both are far below one LSB (21.9 mV).
+
+## Drawn cells
+
+nwf_comparator and nwf_bootstrap are drawn by the gdstk scripts in `layout/`, and `make layout` writes their GDS into `build/layout`. Each has its own sign-off configuration of kind analog (`signoff/nwf_comparator.toml`, `signoff/nwf_bootstrap.toml`) with DRC, LVS, capacitance-only extraction and one row on the cell alone, and every bench of `signoff/natwakeflash.toml` simulates their extracted netlists. The ladder, power-down block and clock generator stay schematic with estimated wire loads.
+
+![nwf_comparator](doc/nwf_comparator_layout.png)
+
+![nwf_bootstrap](doc/nwf_bootstrap_layout.png)
+
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim and Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`.
@@ -59,7 +71,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, which takes a long time and every core. `make tables` makes the sizing tables in `build/tables`, and `make sizes` prints each block's sizes from them.
+`make signoff` runs the whole sign-off, which takes a long time and every core. `make tables` makes the sizing tables in `build/tables`, and `make sizes` prints each block's sizes from them. `python3 tools/crossed_corners.py` runs each block's unit bench at the crossed corners that the locked ones leave out (see `doc/crossed_corners.rst`).
 
 ## Layout of the repository
 
@@ -69,6 +81,7 @@ Run the tests:
 | rtl/ | the output logic in SystemVerilog, and its wrapper for d_cosim |
 | benches/ | the benches: plain ngspice decks, and Python command benches for the whole macro |
 | measure/ | the measurements: FFT, transitions, code density and the production trim |
+| layout/ | the gdstk scripts of the drawn cells |
 | tools/ | sizing tables and scripts, and helpers for running decks outside sign-off |
 | tests/ | tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures, the crossed corners and the layout pictures |
