@@ -64,8 +64,8 @@ LATCH_GAP = 0.9
 COLUMN_STEP = 0.27
 RESISTOR_PITCH = 1.9
 RESISTOR_BOTTOM = 1.9
-PP_Y = 0.9
-PN_Y = 2.0
+PP_Y = 0.6
+PN_Y = 2.15
 CONTACT_OFFSET = 0.275
 
 
@@ -95,11 +95,17 @@ def vertical_device(top, name_list, x_left, y_bottom, dummy=False):
         if (DEVICES[name][0], finger_width(name), DEVICES[name][2]) != (kind, finger, length):
             raise ValueError(f"{name} differs from {name_list[0]} and cannot share its diffusion")
     count = 1 if dummy else sum(DEVICES[name][3] for name in name_list)
-    info = rotated(top, lambda cell: kit.mos(cell, 0, 0, finger, length, nf=count, kind=kind, extend_top=0.45, extend_bottom=0.45, metal=True), x_left + finger, y_bottom)
+    info = rotated(top, lambda cell: kit.mos(cell, 0, 0, finger, length, nf=count, kind=kind, extend_top=0.45, extend_bottom=0.45), x_left + finger, y_bottom)
     strips = [y_bottom + value for value in info["strips"]]
     gates = [y_bottom + (low + high) / 2 for low, high in info["gates"]]
     top_edge = y_bottom + count * length + (count + 1) * kit.SOURCE_DRAIN
     return {"strips": strips, "gates": gates, "left": x_left, "right": x_left + finger, "top": top_edge}
+
+
+def strip_via(top, x, y):
+    """Drop from a met2 strap to a source or drain strip, which carries li only."""
+    kit.mcon(top, x, y, vertical=False)
+    kit.via1(top, x, y)
 
 
 def gate_tap(top, x, ys):
@@ -156,14 +162,14 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     ends = {name: [] for name in straps}
     strip_nets = [nets["outer"], nets["source"], nets["inner"], nets["source"], nets["outer"]]
     for y, net in zip(main["strips"], strip_nets):
-        kit.via1(top, straps[net], y)
+        strip_via(top, straps[net], y)
         ends[net].append(y)
     for dummy in (dummy_low, dummy_high):
         for y in dummy["strips"]:
-            kit.via1(top, straps["vssa"], y)
+            strip_via(top, straps["vssa"], y)
             ends["vssa"].append(y)
-    kit.via1(top, straps["vssa"], tail["strips"][0])
-    kit.via1(top, straps[nets["source"]], tail["strips"][1])
+    strip_via(top, straps["vssa"], tail["strips"][0])
+    strip_via(top, straps[nets["source"]], tail["strips"][1])
     ends[nets["source"]].append(tail["strips"][1])
     kit.via1(top, straps["vssa"], sum(RAIL_VSSA) / 2)
     ends["vssa"] += [sum(RAIL_VSSA) / 2, tail["strips"][0]]
@@ -248,7 +254,7 @@ LATCH_TAP = (7.8, 8.2)
 LATCH_HALF = 5.3
 SR_CONTACT_Y = 3.15
 Q_Y = 4.5
-QB_Y = 2.75
+QB_Y = 2.9
 CROSS_LOW = 4.3
 CROSS_HIGH = 4.77
 LAT_TOP = 7.33
