@@ -103,7 +103,10 @@ def vertical_device(top, name_list, x_left, y_bottom, dummy=False):
 
 
 def strip_via(top, x, y):
-    """Drop from a met2 strap to a source or drain strip, which carries li only."""
+    """Drop from a met2 strap to a source or drain strip.
+
+    The strips carry li only, which keeps the long parallel drain and source strips off met1.
+    """
     kit.mcon(top, x, y, vertical=False)
     kit.via1(top, x, y)
 
@@ -243,7 +246,12 @@ def draw_resistors(top, x_left, rail_vdda):
     return points, heads["vdda"][1][2]
 
 
-# latch rows (um above the vssa rail's bottom edge)
+# latch rows (um above the vssa rail's bottom edge), placed for these finger widths and lengths
+LATCH_DRAWN = {
+    "xmlt": (1.0, 0.15), "xmlp": (1.0, 0.3), "xmcp": (1.0, 0.15), "xmpp": (1.0, 0.15), "xmrp": (0.5, 0.15),
+    "xmrs": (0.5, 0.15), "xmsn": (0.5, 0.15), "xmsp": (1.0, 0.15), "xmb1": (2.0, 0.15), "xmb2": (2.0, 0.15),
+    "xmb3": (0.5, 0.15), "xmb4": (0.5, 0.15),
+}
 N1_Y = 1.3
 N2_Y = 3.0
 OUT_N_Y = 3.5
@@ -280,49 +288,49 @@ def gate_contact(cell, x, y, gate, metal=True):
 
 def draw_latch_half(half):
     """Left half of the StrongARM, its output inverter and one SR latch gate, about x = 0."""
-    # tail and input fingers, sharing ls at the centre line
+    # draw the tail and input fingers on one diffusion, ls at the centre line
     n1 = string(half, -1.765, N1_Y, ["xmlt", "xmlp", "xmlp"], "n")
     n1_mid = N1_Y + finger_width("xmlt") / 2
     vssa_x, ls_outer, xp_x, ls_centre = n1["strips"]
     lat_gate, pp_outer, pp_inner = n1["gates"]
 
-    # cross-coupled NMOS above the inputs, cross-coupled PMOS above it on the same gate
+    # stack the cross-coupled NMOS and PMOS on one gate above the inputs
     n2 = string(half, -1.175, N2_Y, ["xmcp"], "n")
     p1 = string(half, -1.175, P1_Y, ["xmpp"], "p")
     setb_x, _ = n2["strips"]
     rect(half, "poly", n2["gates"][0][0], N2_Y, n2["gates"][0][1], P1_Y + finger_width("xmpp"))
 
-    # reset PMOS, setb strip above the cross-coupled pair's
+    # put the reset PMOS above, its setb strip over the pair's
     p2 = string(half, -2.055, P2_Y, ["xmrp", "xmrs"], "p")
 
-    # output inverter on one gate
+    # draw the output inverter on one gate
     out_n = string(half, -3.115, OUT_N_Y, ["xmsn"], "n")
     out_p = string(half, -3.115, P1_Y, ["xmsp"], "p")
     rect(half, "poly", out_n["gates"][0][0], OUT_N_Y, out_n["gates"][0][1], P1_Y)
 
-    # SR latch NOR: q and set gates run through both diffusions
+    # run the NOR's q and set gates through both diffusions
     sr_n = string(half, -5.165, OUT_N_Y, ["xmb4", "xmb3"], "n", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
     sr_p = string(half, -5.165, P1_Y, ["xmb2", "xmb1"], "p", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
     for (low, high) in sr_n["gates"]:
         rect(half, "poly", low, OUT_N_Y, high, P1_Y)
 
-    # implants over each band, one well over the PMOS
+    # cover each band with its implant and the PMOS with one well
     rect(half, "nsdm", -5.29, N1_Y - 0.125, 0.0, OUT_N_Y + 0.5 + 0.125)
     rect(half, "psdm", -5.29, P1_Y - 0.125, 0.0, P1_Y + 2.0 + 0.125)
     rect(half, "nwell", -5.4, WELL_BOTTOM, 0.0, LATCH_TAP[1] + 0.18)
 
-    # vssa strips down to the rail, vdda strips up to the tap
+    # tie the supply strips to the rail and the well tap
     for x, low in ((vssa_x, N1_Y), (out_n["strips"][0], OUT_N_Y), (sr_n["strips"][1], OUT_N_Y)):
         rect(half, "li", x - 0.085, 0.3, x + 0.085, low + 0.25)
     for x, low in ((p1["strips"][1], P1_Y), (p2["strips"][1], P2_Y), (out_p["strips"][0], P1_Y), (sr_p["strips"][2], P1_Y)):
         rect(half, "li", x - 0.085, low + 0.25, x + 0.085, sum(LATCH_TAP) / 2)
 
-    # ls: one met1 bar through the tail and input strips
+    # join ls with one met1 bar
     for x in (ls_outer, ls_centre):
         kit.mcon(half, x, n1_mid - 0.25, vertical=False)
     rect(half, "met1", ls_outer, n1_mid - 0.335, ls_centre, n1_mid - 0.165)
 
-    # pp gates from below, on to the met3 line
+    # take the pp gates down to the met3 line
     contact_y = N1_Y - 0.35
     for gate in (pp_outer, pp_inner):
         gate_contact(half, (gate[0] + gate[1]) / 2, contact_y, gate, metal=False)
@@ -331,7 +339,7 @@ def draw_latch_half(half):
     rect(half, "npc", -1.1, contact_y - 0.185, 0.0, contact_y + 0.185)
     kit.stack(half, (pp_outer[0] + pp_outer[1]) / 2, contact_y, "met3")
 
-    # lat: tail gate from above, across the centre and up in met3
+    # take lat from the tail gate across the centre and up in met3
     lat_y = N2_Y - 0.4
     lat_x = lat_gate[0] + 0.025
     kit.poly_contact(half, lat_x, lat_y)
@@ -343,14 +351,14 @@ def draw_latch_half(half):
     kit.via1(half, 0.0, LAT_TOP)
     kit.via2(half, 0.0, LAT_TOP)
 
-    # lat to the reset PMOS: one poly bar over both gates
-    reset_low, reset_high = p2["gates"]
+    # feed lat to both reset gates through one poly bar
+    reset_low = p2["gates"][0]
     rect(half, "poly", reset_low[0], P2_Y + 0.6, -0.875, P2_Y + 0.75)
     kit.poly_contact(half, -1.04, LAT_TOP)
     kit.mcon(half, -1.04, LAT_TOP, vertical=False)
     rect(half, "met1", -1.04, LAT_TOP - 0.085, 0.0, LAT_TOP + 0.085)
 
-    # xp: input drain, cross-coupled source and reset drain
+    # join xp
     kit.mcon(half, xp_x, N1_Y + 0.8)
     kit.mcon(half, xp_x, N2_Y + 0.5)
     rect(half, "met1", xp_x - 0.085, N1_Y + 0.8, xp_x + 0.085, N2_Y + 0.5)
@@ -359,12 +367,12 @@ def draw_latch_half(half):
     rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_x, N1_Y + 0.885)
     rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_reset + 0.085, P2_Y + 0.25)
 
-    # setb: one met1 strap over the three setb strips
+    # strap setb
     for y in (N2_Y + 0.5, P1_Y + 0.5, P2_Y + 0.25):
         kit.mcon(half, setb_x, y)
     rect(half, "met1", setb_x - 0.085, N2_Y + 0.5, setb_x + 0.085, P2_Y + 0.25)
 
-    # setb to the inverter gate, contacted above the PMOS beside its drain
+    # take setb to the inverter gate
     inverter_gate = out_p["gates"][0]
     setb_y = P1_Y + 1.35
     gate_contact(half, -2.45, setb_y, inverter_gate)
@@ -373,7 +381,7 @@ def draw_latch_half(half):
     kit.via1(half, setb_x, setb_y)
     rect(half, "met2", -2.45, setb_y - 0.07, setb_x, setb_y + 0.07)
 
-    # set: inverter drains to the SR latch's set gate
+    # take set to the NOR
     set_x = out_n["strips"][1]
     kit.mcon(half, set_x, OUT_N_Y + 0.25)
     kit.mcon(half, set_x, P1_Y + 0.5)
@@ -384,12 +392,12 @@ def draw_latch_half(half):
     rect(half, "met1", (set_gate[0] + set_gate[1]) / 2, SR_CONTACT_Y - 0.085, set_x + 0.085, SR_CONTACT_Y + 0.085)
     rect(half, "poly", set_gate[0], SR_CONTACT_Y, set_gate[1], OUT_N_Y)
 
-    # q gate contact, reached from the other half
+    # contact the q gate for the other half's route
     gate_contact(half, (q_gate[0] + q_gate[1]) / 2, SR_CONTACT_Y, q_gate)
     rect(half, "poly", q_gate[0], SR_CONTACT_Y, q_gate[1], OUT_N_Y)
     kit.via1(half, (q_gate[0] + q_gate[1]) / 2, SR_CONTACT_Y)
 
-    # qb: both NMOS drains and the series PMOS drain
+    # join the NOR output
     qb_outer, _, qb_inner = sr_n["strips"]
     for x in (qb_outer, qb_inner):
         kit.mcon(half, x, OUT_N_Y + 0.25)
@@ -411,9 +419,9 @@ def draw_latch(top, centre):
         right.translate(centre, 0)
         top.add(left, right)
 
-    # cross-coupled gates: resetb on the left gate from below, setb on the right gate from above
-    gate = (-0.885, -0.735)
-    setb_x, xp_x = -1.03, -0.59
+    # Contact the two cross-coupled gates at different heights, so that their met1 runs can
+    # pass each other. This crossing and the q and qb routes are the only unmirrored wiring.
+    setb_x = -1.03
     for sign, y in ((-1, CROSS_LOW), (1, CROSS_HIGH)):
         x_gate = centre + sign * 0.81
         x_via = centre + sign * 0.3
@@ -422,7 +430,7 @@ def draw_latch(top, centre):
         kit.mcon(top, x_via, y, vertical=False)
         rect(top, "met1", x_via, y - 0.085, centre - sign * (-setb_x), y + 0.085)
 
-    # q in met2 and qb in met3, each from its NOR to the other half's gate
+    # cross q in met2 and qb in met3
     q_gate, qb_x = points["q_gate"], points["qb"]
     kit.via1(top, centre - qb_x, Q_Y)
     rect(top, "met2", centre + q_gate - 0.07, SR_CONTACT_Y, centre + q_gate + 0.07, Q_Y + 0.07)
@@ -434,7 +442,7 @@ def draw_latch(top, centre):
     rect(top, "met3", centre - q_gate - 0.15, QB_Y - 0.15, centre - q_gate + 0.15, SR_CONTACT_Y)
     kit.via2(top, centre - q_gate, SR_CONTACT_Y)
 
-    # well tap and its rail over the latch
+    # tie the well
     kit.tap(top, centre - LATCH_HALF + 0.2, LATCH_TAP[0], centre + LATCH_HALF - 0.2, LATCH_TAP[1], "n")
     kit.cuts(top, "mcon", centre - LATCH_HALF + 0.3, LATCH_TAP[0] + 0.05, centre + LATCH_HALF - 0.3, LATCH_TAP[1] - 0.05, kit.CONTACT, kit.MCON_PITCH)
     return {"lat": (centre, 5.5), "q": (centre + 2.0, Q_Y), "qb": (centre + 2.0, QB_Y)}
@@ -445,6 +453,9 @@ def check_mirror():
     for left, right in MIRROR_DEVICES.items():
         if DEVICES[left] != DEVICES[right]:
             raise ValueError(f"{left} and {right} must be equal, because the latch is drawn mirrored")
+    for name, drawn in LATCH_DRAWN.items():
+        if (finger_width(name), DEVICES[name][2]) != drawn:
+            raise ValueError(f"{name} differs from the {drawn[0]} by {drawn[1]} um finger the latch rows are placed for")
 
 
 def build(path):
@@ -452,11 +463,11 @@ def build(path):
     top = library.new_cell("nwf_comparator")
     check_mirror()
 
-    # loads on the left
+    # draw the loads on the left
     rail_vdda_y = (8.9, 9.4)
     load_points, load_right = draw_resistors(top, 0.4, rail_vdda_y)
 
-    # input pairs, pair A in one column and pair B in the next
+    # draw pair A in one column and pair B in the next
     quad_left = load_right + LOAD_GAP
     finger = finger_width("xmia")
     column_a = draw_quad_column(
@@ -470,7 +481,7 @@ def build(path):
     pre_a, pre_b = column_a["pre"], column_b["pre"]
     pre_line = rect(top, "met1", pre_a[0], pre_a[1], pre_b[2], pre_a[3])
 
-    # latch right of the pairs
+    # place the latch right of the pairs
     centre = column_b["right"] + LATCH_GAP + LATCH_HALF
     ports = draw_latch(top, centre)
 
@@ -485,7 +496,7 @@ def build(path):
     kit.via3(top, centre + 0.75, PP_Y)
     rect(top, "met3", centre + 0.5, PP_Y - 0.15, centre + LATCH_HALF, PP_Y + 0.15)
 
-    # substrate tie, rails and the latch's well tap up to its rail
+    # tie the substrate and run both rails, the vdda rail down over the latch's well tap
     right = centre + LATCH_HALF + 0.4
     kit.tap(top, 0.2, 0.04, right - 0.2, 0.45, "p")
     kit.cuts(top, "mcon", 0.3, 0.09, right - 0.3, 0.4, kit.CONTACT, kit.MCON_PITCH)
@@ -493,7 +504,7 @@ def build(path):
     rect(top, "met1", 0.0, rail_vdda_y[0], right, rail_vdda_y[1])
     rect(top, "met1", centre - LATCH_HALF + 0.2, LATCH_TAP[0] - 0.05, centre + LATCH_HALF - 0.2, rail_vdda_y[1])
 
-    # port labels on metal
+    # label the ports on metal
     kit.label(top, "vssa", "met1", 1.0, sum(RAIL_VSSA) / 2)
     kit.label(top, "vdda", "met1", 1.0, sum(rail_vdda_y) / 2)
     kit.label(top, "hp", "met1", *column_a["hold"])
