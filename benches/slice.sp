@@ -8,45 +8,32 @@ natwakeflash comparator slice
 .include benches/sources.inc
 .include benches/slice_load.inc
 
-* successive approximation of each slice's threshold, one decision a cycle
-* A nominal run searches 31/1, 24/8 and 16/16 in turn, a mismatch run 31/1 alone. Each
-* accumulator starts at its slice's ideal threshold and moves by window / 2^(m+1) after its
+* successive approximation of the threshold of 31/1, one decision a cycle
+* The accumulator starts at the ideal threshold and moves by window / 2^(m+1) after its
 * m-th decision, down when the slice decided 1, so after 9 decisions it lies within 0.125 mV.
 * The last sample sits 0.3 mV above the found threshold, so its overdrive stays positive.
-.param positions={MC_MM_SWITCH > 0.5 ? 1 : 3} decisions=9 window=128m t0=2.5n overdrive=0.3m
-.param t_end={t0+period*(positions*decisions+1)}
+.param decisions=9 window=128m t0=2.5n overdrive=0.3m
+.param t_end={t0+period*(decisions+1)}
 vwindow update 0 pulse(0 1 {t0+period+2.6n} 20p 20p 0.76n {period})
-bcycle cycle 0 v=floor((time-t0)/period)-1
-bslot slot 0 v=v(cycle)-positions*floor((v(cycle)+0.5)/positions)
-brank rank 0 v=floor((v(cycle)+0.5)/positions)+1
-bnext next 0 v=floor((time-t0+1.5n)/period)-1
-bnextslot nextslot 0 v=v(next)-positions*floor((v(next)+0.5)/positions)
-vcenter31 center31 0 0.328125
-vcenter24 center24 0 0.175
-vcenter16 center16 0 0
-racc31 acc31 center31 1t
-racc24 acc24 center24 1t
-racc16 acc16 center16 1t
-cacc31 acc31 0 1p
-cacc24 acc24 0 1p
-cacc16 acc16 0 1p
-bacc31 0 acc31 i={1p*window/0.78n}*v(update)*(v(q31) > vdd/2 ? -1 : 1)*(abs(v(slot)) < 0.5 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)*pow(2, -v(rank))
-bacc24 0 acc24 i={1p*window/0.78n}*v(update)*(v(q24) > vdd/2 ? -1 : 1)*(abs(v(slot)-1) < 0.5 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)*pow(2, -v(rank))
-bacc16 0 acc16 i={1p*window/0.78n}*v(update)*(v(q16) > vdd/2 ? -1 : 1)*(abs(v(slot)-2) < 0.5 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)*pow(2, -v(rank))
+brank rank 0 v=floor((time-t0)/period)
+vcenter center 0 0.328125
+racc acc center 1t
+cacc acc 0 1p
+bacc 0 acc i={1p*window/0.78n}*v(update)*(v(q31) > vdd/2 ? -1 : 1)*(v(rank) < decisions+0.5 ? 1 : 0)*pow(2, -v(rank))
 
-* count each kind of decision of 31/1, one volt a decision
+* count each kind of decision, one volt a decision
 rones ones 0 1t
 rzeros zeros 0 1t
 cones ones 0 1p
 czeros zeros 0 1p
-bones 0 ones i={1p/0.78n}*v(update)*(v(q31) > vdd/2 ? 1 : 0)*(abs(v(slot)) < 0.5 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)
-bzeros 0 zeros i={1p/0.78n}*v(update)*(v(q31) > vdd/2 ? 0 : 1)*(abs(v(slot)) < 0.5 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)
+bones 0 ones i={1p/0.78n}*v(update)*(v(q31) > vdd/2 ? 1 : 0)*(v(rank) < decisions+0.5 ? 1 : 0)
+bzeros 0 zeros i={1p/0.78n}*v(update)*(v(q31) > vdd/2 ? 0 : 1)*(v(rank) < decisions+0.5 ? 1 : 0)
 
 * A search whose decisions all agree has run into its range's end, so it reports nothing.
 bsearched searched 0 v=(time > t_end-1.7n && v(ones) > 0.5 && v(zeros) > 0.5) ? 1 : 0
 
-* input of the next sample, switched 1.5 ns before it; a fixed overdrive above 31/1 once the search ends
-bsearch search 0 v=(time > t_end-1.5n) ? v(acc31)+overdrive : (abs(v(nextslot)-1) < 0.5 ? v(acc24) : (abs(v(nextslot)-2) < 0.5 ? v(acc16) : v(acc31)))
+* input of the next sample, switched 1.5 ns before it; a fixed overdrive once the search ends
+bsearch search 0 v=(time > t_end-1.5n) ? v(acc)+overdrive : v(acc)
 binp inp_source 0 v=1.0+v(search)/2
 binn inn_source 0 v=1.0-v(search)/2
 
@@ -61,21 +48,16 @@ xfront vinp vinn hp hn trk trkb vdda vssa nwf_bootstrap
 xclock clk wake trk trkb pre lat clkl vdda vssa nwf_clkgen
 cclkl clkl 0 20f
 
+* offset in mV
+bvos vos 0 v=1e3*(v(acc)-0.328125)
 
-* offsets in mV
-bvos31 vos31 0 v=1e3*(v(acc31)-0.328125)
-bvos24 vos24 0 v=1e3*(v(acc24)-0.175)
-bvos16 vos16 0 v=1e3*v(acc16)
-
-* StrongARM output split of 31/1 in the last cycle, with a step of at most 10 ps there
+* StrongARM output split in the last cycle, with a step of at most 10 ps there
 bsplit split 0 v=abs(v(xs31.setb)-v(xs31.resetb))
 vgrid grid 0 pulse(0 1 {t_end+0.3n} 10p 10p 10p 40p 40)
 rgrid grid 0 1meg
 
 .tran 100p {t_end+2n}
-.meas tran vos_mv find v(vos31) when v(searched)=0.5 rise=1
-.meas tran vos_24_mv find v(vos24) at={t_end-1.6n}
-.meas tran vos_16_mv find v(vos16) at={t_end-1.6n}
+.meas tran vos_mv find v(vos) when v(searched)=0.5 rise=1
 
 * time two octaves of the split in its exponential region; the post script fits tau to them
 * Below 200 mV the common-mode fall of the outputs still shows in some samples.

@@ -150,7 +150,7 @@ def preamp_groups(indices):
     return lines
 
 
-def slice_load(tested=(31, 24, 16)):
+def slice_load(tested):
     """Return the slice bench's array around the slices under test: the other slices' preamps and the wires."""
     lines = ["* the array around the slices under test (written by tools/make_levels.py)", "",
              "* slices under test"]
@@ -182,6 +182,7 @@ if __name__ == "__main__":
         path = ROOT / "spice" / f"{name}.spice"
         path.write_text(text)
         print(f"make_levels: wrote {path.relative_to(ROOT)}")
-    path = ROOT / "benches" / "slice_load.inc"
-    path.write_text(slice_load())
-    print(f"make_levels: wrote {path.relative_to(ROOT)}")
+    for name, tested in (("slice_load", (31,)), ("positions_load", (31, 24, 16))):
+        path = ROOT / "benches" / f"{name}.inc"
+        path.write_text(slice_load(tested))
+        print(f"make_levels: wrote {path.relative_to(ROOT)}")
