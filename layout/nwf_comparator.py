@@ -193,10 +193,12 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
         x0, y0 = x - width / 2, middle - length / 2
         plates.append(kit.cap_mim_m3_1(top, x0, y0, width, length)[0])
 
-        # take the top plate down to its met3 line in met4
-        line_y = PP_Y if top_net == "pp" else PN_Y
-        rect(top, "met4", x - 0.15, line_y, x + 0.15, y0 + 0.1)
-        kit.via3(top, x, line_y)
+        # Land the top plate's met4 on its strap just outside the 1.34 um that every other met3
+        # must keep from the MIM, rather than on the met3 line, to keep pp and pn short.
+        land_y = y0 - 1.65
+        rect(top, "met4", x - 0.15, land_y, x + 0.15, y0 + 0.1)
+        kit.via3(top, x, land_y)
+        kit.via2(top, x, land_y)
 
     # join the bottom plates to the hold node
     kit.via1(top, *hold_point)
