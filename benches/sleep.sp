@@ -37,5 +37,7 @@ breference reference_current 0 v=abs(i(vrefp))+abs(i(vrefn))
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 for the logic's XSPICE devices, which costs 2.5 times the timepoints
+set xtrtol=7
 .endc
 .end

@@ -14,7 +14,7 @@ from measure import held, records, spectrum  # noqa: E402
 WARM_UP = 8
 SAMPLES = 128
 SIGNAL_BIN = 61
-SEGMENTS = 2
+SEGMENTS = 3
 AMPLITUDE = 0.175
 KICK_BEFORE = 0.15e-9
 LATE = 0.1e-9
@@ -49,8 +49,9 @@ def segment(first, count):
 
 def main():
     print(f"thd: {SAMPLES} samples in {SEGMENTS} runs at {macro.corner()}", flush=True)
-    per_run = SAMPLES // SEGMENTS
-    parts = [segment(first, per_run) for first in range(0, SAMPLES, per_run)]
+    # split the record into three runs to keep each within 10 minutes with extracted cells
+    bounds = np.linspace(0, SAMPLES, SEGMENTS + 1).round().astype(int)
+    parts = [segment(first, stop - first) for first, stop in zip(bounds[:-1], bounds[1:])]
     samples = np.concatenate([part[0] for part in parts])
     late = np.concatenate([part[1] for part in parts])
     result = spectrum.analyse(samples, SIGNAL_BIN, length=SAMPLES)
