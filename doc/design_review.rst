@@ -29,9 +29,9 @@ First review
      - serious
      - Net charge left on each hold node at the aperture is budgeted at 5 fC. Each bootstrapped
        switch has a compensation capacitor driven by the delayed hold clock.
-     - The thd bench at every corner, and the pedestal print of the bootstrap unit bench at three
-       DC levels (pedestal_lo_mv, pedestal_mid_mv, pedestal_hi_mv). The net charge is still above
-       5 fC at the slow and fast corners, so the budget stays open.
+     - The thd bench at every corner, and the switch bench at every corner, which prints the
+       pedestal and net charge at five DC levels under the clock generator. The net charge is still
+       above 5 fC at the slow and fast corners (finding R7), so the budget stays open.
    * - O2
      - With one pair for the signals and one for the taps, the latch input falls to about 0.55 V
        at the end comparators at ss_m20C_1v70, and codes 0 and 31 go missing.
@@ -92,7 +92,7 @@ First review
        merges parallel devices, so LVS could not see the planned layout fault.
      - moderate
      - The layout fault is one finger with its drain on the other branch.
-     - Not built: the layouts come later.
+     - The fault comparator_finger_drain of the comparator's own configuration, caught by lvs.
    * - B1
      - The pedestal with separate pairs scales thresholds by 1.21, beyond the trim's reach.
      - serious
@@ -159,3 +159,92 @@ Second review
      - The trim starts at the widest-span code, where both levels fall inside the code range, and
        repeats until the chosen code stops changing.
      - The trim tests with spans at both ends of the range, and the span bench.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed as it landed, on its own CI run and on short runs beside it. All
+figures in this table are from the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - When lat rises, the StrongARM's tail drags the high preamp output of each saturated slice
+       down by up to 0.3 V, and that reaches the opposite hold node through the input device's
+       Cgd. hp - hn moved by 11 mV at tt_27C_1v80 and 22 mV at ff_85C_1v90 at +15 LSB within
+       0.15 ns of the lat edge, so the held-sample THD depended on the instant it was read.
+     - serious
+     - MIM cross caps from each hold node to the opposite preamp output (1.3 x 1.3 um) with
+       same-side caps (1 x 1 um), a difference of about the input device's Cgd, and StrongARM
+       inputs halved to 2/0.3 um. On the whole array with DC inputs at +-15 LSB the kick fell to
+       1.4 mV at tt_27C_1v80, 3.1 mV at ss_m20C_1v70, 4.5 mV at ss_85C_1v70 and 5.6 mV at
+       ff_85C_1v90. Five cuts are recorded in the design failures. The 3 mV target is missed at
+       the last two corners and stays open.
+     - The thd bench at every corner prints kick_mv and thd_late_dbc, held by the project's rows
+       kick, held_thd_target and held_thd_late.
+   * - R2
+     - A comparator stuck at 0 or 1 saturates the slice search, every sample reads the same and
+       the sigma over 40 samples is near 0, inside the limit.
+     - serious
+     - The slice deck counts each kind of decision of 31/1 and measures vos_mv only when both
+       occurred, so a saturated search prints no offset and the row fails.
+     - One run at tt_27C_1v80 (seed 3) of the slice deck on a copy whose StrongARM tail gate sat
+       on vssa: "measure vos_mv failed", no figure.
+   * - R3
+     - The slice bench took its taps from ideal sources behind 300 ohm, drove taps 31 and 1 with
+       one gate each, and left the other slices' drains on vdda, so the kick on the judged taps
+       and on the hold nodes was low.
+     - moderate
+     - The slice bench now has nwf_ladder at the middle trim code behind the 25 ohm references,
+       with nwf_powerdown. The partners of the judged slices (1 and 8) and the other slices'
+       preamps, with their loads and neutralisation caps, load the hold nodes and every tap,
+       written device by device (in runs of up to four with m) by tools/make_levels.py. The other
+       slices' latches are left out to keep a mismatch run within about 30 s, so the latch kick of
+       the other slices is not in this bench. It is in the thd bench.
+     - The slice bench at every corner.
+   * - R4
+     - tau_ps came from a residue of about 0.1 mV of either sign, over a 20 to 200 mV window that
+       includes the StrongARM's common-mode discharge, with steps up to 100 ps. Two samples gave
+       29.7 and 60.5 ps.
+     - moderate
+     - The last sample sits 0.3 mV above the found threshold (the search resolves 0.125 mV), the
+       step is held to 10 ps by a pulse grid over the regeneration, and a post script fits tau to
+       ln(setb - resetb) from 200 to 800 mV, only where the two octaves agree within 15%. With
+       the 10 ps grid, tau differed from a 5 ps grid by 0.3%. The 40 mismatch samples at
+       tt_27C_1v80 (schematic) gave 33.4 to 42.8 ps, within 14% of their mean of 37.5 ps.
+     - The slice bench with its post script, and the measurement's tests.
+   * - R6
+     - Noise, stability and start-up had no figure.
+     - moderate
+     - The preamp's input-referred noise from .noise (pre held on, latch in reset, sparse solver,
+       integrated to 1 GHz) is 0.47 to 0.69 mV rms at 16/16 and 0.80 to 1.06 mV rms at 31/1 over
+       the four corners, an estimate (``make noise``). The latch's share, its input pair's
+       thermal noise over a 100 ps integration referred through the preamp gain of about 4.7, is
+       about 0.1 mV rms, a hand estimate. kT/C of the hold node pair (about 1.2 pF a node) is 76
+       to 91 uV rms. The design has no feedback amplifier and no self-biased block, so it has no
+       stability or start-up row.
+     - The noise deck, run outside CI.
+   * - R7
+     - The Vgs limiter reached 1.953 and 1.967 V, and the net charge on a hold node 9.7 and
+       15.7 fC, in a unit bench with ideal clocks that CI never ran.
+     - serious
+     - The switch bench runs the switches under nwf_clkgen, the array's preamps and the ladder at
+       every corner, with full-scale steps between samples. It reads the stress from the second
+       level on, and the net charge from the pedestal just before lat and the hold capacitance
+       measured by a 6 fC probe.
+     - The switch bench at every corner, held by the project's rows switch_stress and
+       switch_charge.
+   * - R8
+     - comparator_unit.sp preset its results before measuring, bootstrap_unit.sp carried results
+       across its level loop, and tools/kit.py did not fail on a failed measure.
+     - moderate
+     - The presets are gone, the level loop removes its measures after each level, and a failed
+       measure fails the run.
+     - Both unit benches at tt_27C_1v80, and the crossed-corner runs.
