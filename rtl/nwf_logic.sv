@@ -2,9 +2,10 @@
 `timescale 1ps / 1ps
 
 // valid rises at the (WAKE_CYCLES + 3)th rising clk edge after pd falls, one edge after the
-// slowest corner's wake-up in the wake bench (the 12th edge at ss_m20C_1v70, on the schematic)
+// slowest corners' wake-up in the wake bench (the 11th edge at ss_m20C_1v70 and ss_85C_1v70,
+// on the schematic)
 module nwf_logic #(
-    parameter int WAKE_CYCLES = 10
+    parameter int WAKE_CYCLES = 9
 ) (
     input  logic        clk,
     input  logic        pd,
