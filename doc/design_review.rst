@@ -64,9 +64,9 @@ First review
      - serious
      - The wake bench holds the input at +13.5 and -13.5 LSB, where a span short of 90% reads 2
        codes off, and takes the later time.
-     - The wake bench at every corner. The run with every tap's capacitance doubled
-       (``make wake-check``), which must report a longer wake_ns, is written but has not been
-       run yet.
+     - The wake bench at every corner, and one run with every tap's capacitance doubled
+       (``make wake-check``) at tt_27C_1v80, which moved wake_ns from 31.3 to 66.3 ns
+       (schematic).
    * - L2
      - Span errors of +0.1 and +1.4 LSB give the same two noiseless readings.
      - serious
@@ -220,6 +220,20 @@ figures in this table are from the schematic unless they say extracted.
        the 10 ps grid, tau differed from a 5 ps grid by 0.3%. The 40 mismatch samples at
        tt_27C_1v80 (schematic) gave 33.4 to 42.8 ps, within 14% of their mean of 37.5 ps.
      - The slice bench with its post script, and the measurement's tests.
+   * - R5
+     - The logic's reset did not assert through d_cosim when pd was high from the start, so valid
+       never rose in the wake bench, and valid and the wake counter stayed unknown.
+     - serious
+     - pd was bit 32 of one 33-bit vector, and ngspice's Icarus interface keeps each port in one
+       32-bit word, so pd never reached the logic. The co-simulation wrapper now has three ports
+       (pd, clk, therm), and delays pd by 1 ps so that a pd high from time zero still gives the
+       asynchronous set its edge. The logic's input bridge also has one threshold at half the
+       supply, because a clock edge through its unknown band clocked the logic twice. The wake
+       bench fails when valid never rises, reads unknown or falls again, and prints valid_ns.
+       WAKE_CYCLES is 9, one clock after the slowest wake-up: valid rises 56.3 ns after pd falls
+       at tt_27C_1v80 and ss_m20C_1v70, where the codes settle at 31.3 and 51.3 ns (schematic).
+     - The wake bench at every corner, held by the project's rows valid_time (at most 100 ns) and
+       valid_order (valid_ns no earlier than wake_ns).
    * - R6
      - Noise, stability and start-up had no figure.
      - moderate
@@ -248,3 +262,50 @@ figures in this table are from the schematic unless they say extracted.
      - The presets are gone, the level loop removes its measures after each level, and a failed
        measure fails the run.
      - Both unit benches at tt_27C_1v80, and the crossed-corner runs.
+
+Accuracy of the figures
+-----------------------
+
+Each figure was run once at the CI settings and once with a tighter tolerance (reltol = 1e-4, or
+trtol = 1 for the decks with logic), at tt_27C_1v80 on the schematic (pd_current_ua at
+ff_85C_1v90, where it is judged). The logic decks run with xtrtol = 7 in CI, which gave all 133
+codes of the ramp identical to trtol = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure
+     - CI settings
+     - Tighter
+   * - thd.thd_dbc
+     - -48.58 dBc
+     - -47.72 dBc
+   * - thd.kick_mv
+     - 1.84 mV
+     - 1.91 mV
+   * - thd.thd_late_dbc
+     - -49.24 dBc
+     - -48.07 dBc
+   * - wake.wake_ns, wake.valid_ns
+     - 31.3, 61.3 ns
+     - 31.3, 61.3 ns
+   * - span.span_error_lsb (search at code 7)
+     - -0.198 LSB
+     - -0.260 LSB
+   * - sine.sndr_db, sine.power_mw
+     - 30.20 dB, 8.057 mW
+     - 30.40 dB, 8.064 mW
+   * - ramp.missing_codes
+     - 0
+     - 0
+   * - sleep.pd_current_ua
+     - 9.457 uA
+     - 9.769 uA
+   * - slice.tau_ps (10 ps and 5 ps grid)
+     - 32.78 ps
+     - 32.69 ps
+
+The valid_ns of this table is from WAKE_CYCLES = 10, before it was set to 9. The slow corner was
+not run with the tighter tolerance. The THD moves by about 1 dB and the span error by 0.06 LSB,
+which sets how much margin those rows need.
