@@ -306,6 +306,7 @@ codes of the ramp identical to trtol = 1.
      - 32.78 ps
      - 32.69 ps
 
-The valid_ns of this table is from WAKE_CYCLES = 10, before it was set to 9. The slow corner was
-not run with the tighter tolerance. The THD moves by about 1 dB and the span error by 0.06 LSB,
-which sets how much margin those rows need.
+tt_27C_1v80 is also the slowest corner to simulate: a 10-cycle run without the logic took 1804
+accepted timepoints there against 1777, 1674 and 1526 at ff_85C_1v90, ss_m20C_1v70 and ss_85C_1v70.
+The valid_ns of this table is from WAKE_CYCLES = 10, before it was set to 9. The THD moves by about
+1 dB and the span error by 0.06 LSB, which sets how much margin those rows need.
