@@ -13,7 +13,6 @@ cwire_qb16 qb16 vssa 1.0f
 
 * the other slices' preamps: partners of the slices under test one by one, so that every
 * judged tap drives its two gates, the rest in runs of neighbours drawn once with m
-.subckt array_rest hp hn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 pre vdda vssa MC_MM_SWITCH=0
 * slice 1
 xmia_1 pn_1 hp sa_1 vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
 xmra_1 pp_1 t1 sa_1 vssa sky130_fd_pr__nfet_01v8 w=9.2 l=0.5 nf=2 as=2.668 ad=1.334 ps=19.56 pd=9.78
@@ -144,8 +143,6 @@ xcnxp_30 pp_30 hp sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=2
 xcnxn_30 pn_30 hn sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 m=2
 xcnsp_30 pn_30 hp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
 xcnsn_30 pp_30 hn sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-.ends array_rest
-xrest hp hn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 pre vdda vssa array_rest
 
 * hold nodes and clocks run the stack, 392 um
 cwire_hp hp vssa 39.2f

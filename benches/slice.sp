@@ -37,22 +37,16 @@ bsearch search 0 v=(time > t_end-1.5n) ? v(acc)+overdrive : v(acc)
 binp inp_source 0 v=1.0+v(search)/2
 binn inn_source 0 v=1.0-v(search)/2
 
-* ladder, switches and clocks as in the macro, at their nominal devices, so that the sigma is
-* the slice's own offset and not the ladder's or the switches' mismatch
-.subckt nominal_blocks vinp vinn hp hn clk pd trim0 trim1 trim2 trim3 refp refn pre lat vdda vssa
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 MC_MM_SWITCH=0
+* ladder at the middle trim code, awake
+vpd pd 0 0
 xpower pd trim0 trim1 trim2 trim3 refp rtop sleep wake trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vdda vssa nwf_powerdown
 xladder rtop refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + trim_n0 trim_n1 trim_n2 trim_n3 trim_p0 trim_p1 trim_p2 trim_p3 vdda vssa nwf_ladder
+
+* switches and clocks as in the macro
 xfront vinp vinn hp hn trk trkb vdda vssa nwf_bootstrap
 xclock clk wake trk trkb pre lat clkl vdda vssa nwf_clkgen
 cclkl clkl 0 20f
-.ends nominal_blocks
-
-* awake, at the middle trim code
-vpd pd 0 0
-xblocks vinp vinn hp hn clk pd trim0 trim1 trim2 trim3 refp refn pre lat vdda vssa
-+ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 nominal_blocks
 
 * offset in mV
 bvos vos 0 v=1e3*(v(acc)-0.328125)

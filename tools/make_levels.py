@@ -161,15 +161,11 @@ def slice_load(tested):
 
     # give each judged tap its second gate from the partner's preamp, the rest in runs with m
     partners = [32 - k for k in tested if 32 - k != k]
-    # keep the other slices at their nominal devices, so that the offset is the tested slices' own
-    taps = " ".join(f"t{k}" for k in range(1, 32))
     lines += ["", "* the other slices' preamps: partners of the slices under test one by one, so that every",
-              "* judged tap drives its two gates, the rest in runs of neighbours drawn once with m",
-              f".subckt array_rest hp hn {taps} pre vdda vssa MC_MM_SWITCH=0"]
+              "* judged tap drives its two gates, the rest in runs of neighbours drawn once with m"]
     for k in partners:
         lines += [f"* slice {k}"] + preamp_copy(k, 1)
     lines += preamp_groups([k for k in range(1, 32) if k not in tested and k not in partners])
-    lines += [".ends array_rest", f"xrest hp hn {taps} pre vdda vssa array_rest"]
 
     # load the shared lines and the taps as the array does
     stack = 31 * PITCH_UM + FEED_UM
