@@ -117,6 +117,16 @@ Searches that ran twice
    Decks with both a .tran line and a `run` in their control block ran the transient twice. The
    control blocks now only set the thread count.
 
+Offset sigma doubled in the new slice bench
+   The slice bench now drives the taps from nwf_ladder and loads the hold nodes with the array's
+   preamps. In it the first comparator's offset sigma at ss_85C_1v70 is 5.4 mV, against 3.2 mV
+   in the old bench with ideal taps behind 300 ohm (schematic, 27 to 30 samples each, run by
+   tools/simulate.py with fixed seeds). With the present comparator it is 6.0 mV, and 5.7 mV
+   with the ladder, switches, clocks and other slices held at their nominal devices, so the rise
+   is the slice's own offset as the new bench sees it, not the mismatch of the blocks around it.
+   Restoring the StrongARM inputs to 4/0.3 gave 5.3 mV. The cause is not found yet, and the
+   extracted slice misses the 6 mV limit at two corners, so the row stays open.
+
 KLU stalls on the slice bench
    With a fourth comparator in the slice deck, KLU took about 30 Newton iterations a timepoint
    (16,000 for 5 ns) where the sparse solver took 4. The slice bench uses the sparse solver.
