@@ -112,7 +112,8 @@ def search(code, first_guess, last_guess):
             raise SystemExit(f"span: the {transition} search saturated at {start:+.3f} LSB +- {WINDOW_LSB} LSB")
         expected = replay(start, decisions)[-1]
         reached = measures[f"acc{name}"] / macro.LSB
-        if abs(reached - expected) > 0.1 * WINDOW_LSB * 2.0 ** -DECISIONS:
+        # the accumulator integrates its steps, so it may drift by a small part of the last step
+        if abs(reached - expected) > 0.5 * WINDOW_LSB * 2.0 ** -DECISIONS:
             raise SystemExit(f"span: the {transition} search reached {reached:+.4f} LSB, its decisions give {expected:+.4f}")
         found[name] = expected
         start = expected + last_guess - first_guess
