@@ -120,9 +120,13 @@ First review
      - With the logic as kit transistors the whole circuit costs about 7 s a cycle, and CI would need
        about 305 CPU-minutes.
      - serious
-     - The logic runs as RTL through d_cosim, the ramp steps 0.25 LSB a sample, and the model will
-       use short block runs.
-     - The CI log, which prints each bench's time.
+     - The logic runs as RTL through d_cosim with xtrtol = 7, the ramp steps 0.25 LSB a sample, the
+       wake bench times the wake-up against a short settled reference, the span's final T1 and T31
+       come from one search inside a transient, and the model will use short block runs. CI still
+       needs about 60 minutes on 8 cores and about 400 core-minutes, against 30 minutes and 200
+       core-minutes, so this stays open.
+     - The CI log, which prints each bench's time from ngspice's own elapsed time and the total
+       simulated core-minutes.
 
 Second review
 -------------
