@@ -94,7 +94,9 @@ bootstrapped switches miss, in the unit bench with ideal clocks:
      - stress, net charge
      - 1.968 V, 10.7 fC
 
-The on-resistance misses come from a weak boost: a slow NMOS switch with a small boost capacitor
+The unit bench reads the on-resistance 1.35 ns into the track phase, while the boosted gate can
+still be rising at the slow corners, so its figures may read low. The on-resistance misses come
+from a weak boost: a slow NMOS switch with a small boost capacitor
 (low capacitance corner) or a slow NMOS at low supply. The net charge misses are the same
 compensation that tracks only at the typical corner, which the switch bench shows at the locked
 corners too. None of these was mended in this cut. They stand in the pending list that CI prints.
