@@ -94,7 +94,7 @@ bootstrapped switches miss, in the unit bench with ideal clocks:
      - stress, net charge
      - 1.968 V, 10.7 fC
 
-The unit bench reads the on-resistance 1.35 ns into the track phase, while the boosted gate can
+The unit bench reads the on-resistance 1 to 2 ns into the track phase, while the boosted gate can
 still be rising at the slow corners, so its figures may read low. The on-resistance misses come
 from a weak boost: a slow NMOS switch with a small boost capacitor
 (low capacitance corner) or a slow NMOS at low supply. The net charge misses are the same
