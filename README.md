@@ -15,21 +15,41 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with junction areas and estimated wire loads, no layout extracted yet) and was made by one whole `signoff run signoff/natwakeflash.toml` of CI on a clean clone at commit 8741f12. The model rows wait for the model.
+Every figure below comes from transistors with nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 5790ac2, which runs `signoff run signoff/natwakeflash.toml`, except the switch rows, which come from `signoff sim signoff/natwakeflash.toml switch` at each corner on the same commit, and the drawn cells' own rows, which come from `signoff run` of their own configurations. A row left blank at a corner is judged at the corners the specification names. The model rows wait for the model.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 3.79 mV | 3.72 mV | 3.62 mV | 4.03 mV |
-| held_thd (thd.thd_dbc) | -40 dBc or better | -50.1 dBc | -48.5 dBc | -42.1 dBc | -51.4 dBc |
-| wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 61.3 ns | 46.3 ns | 21.3 ns |
-| span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.27 LSB, code 9 | -0.17 LSB, code 9 | +0.22 LSB, code 8 | +0.07 LSB, code 7 |
-| missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
-| power (sine.power_mw) | at most 12 mW | 8.28 mW | | | |
-| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.53 uA |
-| sndr_typical (sine.sndr_db) | at least 26 dB | 30.95 dB | | | |
-| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 57.3 ps as judged, 33.8 ps mean of the 40 samples | | | |
+| offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 5.41 mV | 5.36 mV | 6.50 mV, missed | 6.21 mV, missed |
+| held_thd (thd.thd_dbc) | -40 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
+| wake_up (wake.wake_ns) | at most 100 ns | 31.3 ns | 51.3 ns | 51.3 ns | 26.3 ns |
+| span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.11 LSB, code 7 | -0.13 LSB, code 4 | -0.12 LSB, code 4 | +0.12 LSB, code 7 |
+| missing_codes (ramp.missing_codes) | 0 | not finished in this run | not finished in this run | not finished in this run | not finished in this run |
+| power (sine.power_mw) | at most 12 mW | 8.34 mW | | | |
+| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.46 uA |
+| sndr_typical (sine.sndr_db) | at least 26 dB | 31.58 dB | | | |
+| wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 31.3 ns | 51.3 ns, missed | 51.3 ns, missed | 26.3 ns |
+| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 54.0 ps, mean of the 40 samples (49.0 to 60.8 ps), missed | | | |
 
-The power and power-down current leave out the logic, which runs as RTL. wake_ns can read up to two clocks short, because the logic's reset does not assert through d_cosim when pd is high from the start. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`.
+The project's own rows hold the plan's budgets and the design targets of its reviews:
+
+| row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
+|---|---|---|---|---|---|
+| valid_time (wake.valid_ns) | at most 100 ns | 56.3 ns | 56.3 ns | 56.3 ns | 56.3 ns |
+| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 25.0 ns | 5.0 ns | 5.0 ns | 30.0 ns |
+| switch_stress (switch.vstress_v) | at most 1.95 V | 1.911 V | 1.841 V | 1.798 V | 1.948 V |
+| switch_charge (switch.qnet_fc) | at most 5 fC | 7.35 fC, missed | 10.37 fC, missed | 17.76 fC, missed | 5.34 fC, missed |
+| kick (thd.kick_mv), design target | at most 3 mV | 3.64 mV | 5.63 mV | 5.92 mV | 4.78 mV |
+| held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
+| held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -48.8 dBc | -41.3 dBc | -44.1 dBc | -58.7 dBc |
+
+The power and power-down current leave out the logic, which runs as RTL. valid rises nine clocks after the logic's reset releases, one clock after the slowest wake-up. The offset sigma was 3.6 to 4.0 mV in the earlier slice bench, which took its taps from ideal sources, and is 5.4 to 6.5 mV in the present one, which drives the slice from the ladder and loads it with the array's preamps. The cause is not found yet (see the design failures). The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS, and one row on the cell alone at tt_27C_1v80 and the two extremes):
+
+| cell | size | row | tt_27C_1v80 | ss_m20C_1v70 | ff_85C_1v90 |
+|---|---|---|---|---|---|
+| nwf_comparator | 69.96 x 9.40 um | decision at 0.1 LSB, at most 1.5 ns | 0.828 ns | 1.086 ns | 0.716 ns |
+| nwf_bootstrap | 51.95 x 50.28 um | on-resistance, at most 25 ohm | 21.03 ohm | 22.88 ohm | 22.75 ohm |
 
 ## Ports
 
