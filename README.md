@@ -23,7 +23,7 @@ Every figure below comes from transistors with nwf_comparator and nwf_bootstrap 
 | held_thd (thd.thd_dbc) | -40 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
 | wake_up (wake.wake_ns) | at most 100 ns | 31.3 ns | 51.3 ns | 51.3 ns | 26.3 ns |
 | span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.11 LSB, code 7 | -0.13 LSB, code 4 | -0.12 LSB, code 4 | +0.12 LSB, code 7 |
-| missing_codes (ramp.missing_codes) | 0 | not finished in this run | not finished in this run | not finished in this run | not finished in this run |
+| missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | still running when this table was written |
 | power (sine.power_mw) | at most 12 mW | 8.34 mW | | | |
 | pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.46 uA |
 | sndr_typical (sine.sndr_db) | at least 26 dB | 31.58 dB | | | |
