@@ -23,12 +23,12 @@ Every figure below comes from transistors with nwf_comparator and nwf_bootstrap 
 | held_thd (thd.thd_dbc) | -40 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
 | wake_up (wake.wake_ns) | at most 100 ns | 31.3 ns | 51.3 ns | 51.3 ns | 26.3 ns |
 | span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.11 LSB, code 7 | -0.13 LSB, code 4 | -0.12 LSB, code 4 | +0.12 LSB, code 7 |
-| missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | still running when this table was written |
+| missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
 | power (sine.power_mw) | at most 12 mW | 8.34 mW | | | |
 | pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.46 uA |
 | sndr_typical (sine.sndr_db) | at least 26 dB | 31.58 dB | | | |
 | wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 31.3 ns | 51.3 ns, missed | 51.3 ns, missed | 26.3 ns |
-| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 54.0 ps, mean of the 40 samples (49.0 to 60.8 ps), missed | | | |
+| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 53.9 ps as judged, 54.0 ps mean of the 40 samples (49.0 to 60.8 ps), missed | | | |
 
 The project's own rows hold the plan's budgets and the design targets of its reviews:
 
