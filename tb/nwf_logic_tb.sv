@@ -50,6 +50,7 @@ module nwf_logic_tb;
     // host clocks from the wake to valid
     int host_edges = 0;
     int longest_wake = 0;
+    int shortest_wake = 1000;
     logic counting_wake = 1'b0;
 
     // host clock, rising edges at 2.5 ns, 7.5 ns and so on
@@ -116,6 +117,7 @@ module nwf_logic_tb;
     always @(posedge valid) begin
         if (counting_wake) begin
             if (host_edges > longest_wake) longest_wake = host_edges;
+            if (host_edges < shortest_wake) shortest_wake = host_edges;
             if (host_edges > MAX_WAKE_CLOCKS) begin
                 failures++;
                 $display("logic: FAIL %s: valid rose %0d clocks after pd fell, more than %0d",
@@ -307,7 +309,8 @@ module nwf_logic_tb;
             failures++;
             $display("logic: FAIL valid did not rise after the last wake");
         end
-        $display("logic: %0d checks, valid %0d host clocks after pd fell at the latest", checks, longest_wake);
+        $display("logic: %0d checks, valid %0d to %0d host clocks after pd fell", checks, shortest_wake,
+                 longest_wake);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
