@@ -18,10 +18,10 @@ module model_bench;
     wire [4:0] dout;
     wire valid;
 
-    string levels_path, codes_path;
+    string levels_path, codes_path, held_path;
     real levels [0:MAX_SAMPLES-1];
     real amplitude, frequency, phase, value;
-    integer samples, warm_up, code, file, count, output_file, failures;
+    integer samples, warm_up, code, file, output_file, held_file, failures;
 
     nwf_model dut (
         .vinp(vinp), .vinn(vinn), .clk(clk), .pd(pd), .trim(trim), .dout(dout), .valid(valid)
@@ -104,6 +104,20 @@ module model_bench;
                                            * ($realtime - edge_time(warm_up)) * 1e-12 + phase));
                 #(SINE_STEP);
             end
+        end
+    end
+
+    // write each sample's held difference, half a cycle after its aperture, if asked
+    initial begin
+        #1;
+        if ($value$plusargs("held=%s", held_path)) begin
+            held_file = $fopen(held_path, "w");
+            if (held_file == 0) $fatal(1, "model_bench: cannot write %s", held_path);
+            for (int sample = 0; sample < samples; sample++) begin
+                #(edge_time(warm_up + sample) + PERIOD / 2.0 - $realtime);
+                $fwrite(held_file, "%.12e\n", dut.held);
+            end
+            $fclose(held_file);
         end
     end
 

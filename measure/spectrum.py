@@ -50,10 +50,15 @@ def analyse(samples, signal_bin, length=None, harmonics=7):
     distortion = sum(spectrum[index] for index in harmonic_bins)
     rest = spectrum[1:].sum() - signal
 
+    # largest spur anywhere but DC and the signal
+    others = np.delete(spectrum[1:], signal_bin - 1)
+    spur = others.max() if others.size else 0.0
+
     floor = np.finfo(float).tiny
     return {
         "sndr_db": 10 * np.log10(signal / max(rest, floor)),
         "thd_dbc": 10 * np.log10(max(distortion, floor) / signal),
+        "sfdr_db": 10 * np.log10(signal / max(spur, floor)),
         "signal_bin": signal_bin,
         "harmonic_bins": sorted(harmonic_bins),
     }
