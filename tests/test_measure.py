@@ -210,6 +210,45 @@ class Trim(unittest.TestCase):
         self.assertLess(abs(first + 15), 0.1)
         self.assertGreater(last, 15.3)
 
+    def test_population_of_dies(self):
+        print("trim: 1000 dies with uneven steps and 6 mV offsets all trim within one step of their best code",
+              flush=True)
+        rng = np.random.default_rng(11)
+        lsb_mv = 700 / 32
+        worst = 0.0
+        for _ in range(1000):
+            span_at_8 = 30 + rng.uniform(-3.6, 3.6)
+            steps = rng.uniform(0.45, 0.6, trim.WIDEST)
+            spans = span_at_8 + np.concatenate([[0.0], np.cumsum(steps)]) - np.sum(steps[:8])
+            offsets = rng.normal(0, 6 / lsb_mv, 31) + rng.normal(0, 6 / lsb_mv)
+            thresholds = [(np.arange(1, 32) - 16) * span / 30 + offsets for span in spans]
+
+            def read(code, levels):
+                return [int(np.sum(thresholds[code] < level)) for level in levels]
+
+            errors = np.array([abs(each[30] - each[0] - 30) for each in thresholds])
+            best = int(np.argmin(errors))
+            local = max(abs(spans[min(best + 1, trim.WIDEST)] - spans[best]), abs(spans[max(best - 1, 0)] - spans[best]))
+            code, _ = trim.trim(read, log=lambda line: None)
+            worst = max(worst, errors[code] - errors[best] - local)
+        self.assertLessEqual(worst, 1e-9)
+
+    def test_far_end_is_read_again(self):
+        print("trim: ends 0.8 LSB above both levels are read again near them and located within 0.1 LSB", flush=True)
+        thresholds = np.arange(1, 32) - 16.0 + 0.8
+        lines = []
+        first, last = trim.measure(lambda code, levels: [int(np.sum(thresholds < v)) for v in levels],
+                                   8, trim.dither(seed=3), log=lines.append)
+        self.assertTrue(any("T1 again" in line for line in lines))
+        self.assertTrue(any("T31 again" in line for line in lines))
+        self.assertLess(abs(first + 14.2), 0.1)
+        self.assertLess(abs(last - 15.8), 0.1)
+
+    def test_wrong_number_of_codes_fails(self):
+        print("trim: a read that returns the wrong number of codes fails", flush=True)
+        with self.assertRaises(ValueError):
+            trim.measure(lambda code, levels: [16] * (len(levels) - 1), 8, trim.dither(), log=lambda line: None)
+
     def test_dither_is_repeatable(self):
         print("trim: the dither is repeatable and 0.5 LSB rms", flush=True)
         self.assertTrue(np.array_equal(trim.dither(seed=4), trim.dither(seed=4)))
