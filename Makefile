@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check noise
+.PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check noise logic flow logic-netlist
 
 all: rtl cells layout tables
 
@@ -71,3 +71,16 @@ wake-check: rtl cells
 	$(PYTHON) benches/wake.py | tee build/wake-design.log
 	$(PYTHON) benches/wake.py --extra-tap-cap 3.17p | tee build/wake-doubled.log
 	$(PYTHON) tools/compare_wake.py build/wake-design.log build/wake-doubled.log
+
+# logic testbench around the model, and the logic through the stock flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+# logic as kit cells from the stock flow's synthesis, for whole-macro decks
+logic-netlist: build/logic/natwakeflash.spice
+
+build/logic/natwakeflash.spice: rtl/nwf_logic.sv flow/config.mk flow/nwf_logic.sdc spice/natwakeflash.spice tools/logic_netlist.py
+	$(PYTHON) tools/logic_netlist.py

@@ -16,7 +16,6 @@ module nwf_logic #(
 
     logic [1:0]  reset_sync;
     logic        reset;
-    logic [31:1] captured;
     logic [31:1] corrected;
     logic [4:0]  code;
     logic [4:0]  wake_count;
@@ -28,20 +27,21 @@ module nwf_logic #(
     end
     assign reset = reset_sync[1];
 
-    // capture the comparators mid-cycle, while the SR latches hold
-    always_ff @(negedge clk or posedge reset) begin
-        if (reset) captured <= '0;
-        else       captured <= therm;
-    end
-
-    // remove single bubbles by a majority of three neighbours
+    // remove single bubbles by a majority of three neighbours, ahead of the capture
+    logic [31:1] majority;
     always_comb begin
         for (int k = 1; k <= 31; k++) begin
             logic below, above;
-            below = (k == 1)  ? 1'b1 : captured[k - 1];
-            above = (k == 31) ? 1'b0 : captured[k + 1];
-            corrected[k] = (below & captured[k]) | (captured[k] & above) | (below & above);
+            below = (k == 1)  ? 1'b1 : therm[k - 1];
+            above = (k == 31) ? 1'b0 : therm[k + 1];
+            majority[k] = (below & therm[k]) | (therm[k] & above) | (below & above);
         end
+    end
+
+    // capture the corrected comparators mid-cycle, while the SR latches hold
+    always_ff @(negedge clk or posedge reset) begin
+        if (reset) corrected <= '0;
+        else       corrected <= majority;
     end
 
     // encode the top of the thermometer as offset binary
