@@ -160,3 +160,25 @@ Logic reset missed in co-simulation
    clocks from wake_ns, which can therefore read up to 10 ns short. A 300 ps low pulse on pd at
    1 ns did not bring the reset either. The logic alone resets as designed in Icarus. This stays
    open until the logic bench and its reset test exist.
+
+Logic and trim
+--------------
+
+Half-cycle path from the capture to dout
+   After the stock flow for sky130hd the logic missed setup by 0.664 ns at ss_100C_1v60 with a
+   5% derate (benches/flow.py). The path ran from the falling-edge capture through bubble
+   correction and the encoder to dout in half a period. Keeping wide OR, majority and stacked
+   cells out of synthesis moved it only from -1.19 to -0.66 ns. The majority of three now acts
+   on therm ahead of the capture, in the time between the slowest decision and the falling edge,
+   and the flow meets setup by 0.018 ns and hold by 0.168 ns with no routing violation.
+
+Trim that stopped without a code
+   On 1000 ideal-quantiser dies with uneven steps of 0.45 to 0.6 LSB and offsets drawn at 6 mV,
+   the first trim routine stopped without a code on 20 dies and chose a code more than one step
+   worse than the best on 7 (measure/trim.py at commit bbd3c4b, seed 7 of the population in
+   tests). A level whose codes nearly all sit on the end code places no transition, and the mean
+   code at a level places its transition well only within about half an LSB of it. The routine
+   now steps such a level inward, reads a level once more on its transition when the span is
+   within 2 LSB of 30, and takes the step per code from its own measurements. Every die of three
+   populations of 1000 then gets a code within one step of its best.
+

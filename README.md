@@ -91,6 +91,8 @@ Run the tests:
 
     make test
 
+`make logic` runs the logic testbench around the model (about 10 s), and `make flow` runs the logic through the stock OpenROAD flow for sky130hd from `$FLOW_HOME` (about 4 minutes on 2 cores). `make logic-netlist` writes the logic as kit cells into `build/logic`.
+
 `make signoff` runs the whole sign-off, which takes a long time and every core. `make tables` makes the sizing tables in `build/tables`, and `make sizes` prints each block's sizes from them. `python3 tools/crossed_corners.py` runs each block's unit bench at the crossed corners that the locked ones leave out (see `doc/crossed_corners.rst`).
 
 ## Layout of the repository
@@ -98,7 +100,9 @@ Run the tests:
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a leaf block, and the array, core and macro levels above them (written by `tools/make_levels.py`) |
-| rtl/ | the output logic in SystemVerilog, and its wrapper for d_cosim |
+| rtl/ | the output logic in SystemVerilog, its wrapper for d_cosim, and the real-number model |
+| tb/ | the logic testbench around the model |
+| flow/ | the stock flow's configuration and constraints for the logic, and its timing script |
 | benches/ | the benches: plain ngspice decks, and Python command benches for the whole macro |
 | measure/ | the measurements: FFT, transitions, code density and the production trim |
 | layout/ | the gdstk scripts of the drawn cells |
