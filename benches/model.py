@@ -129,11 +129,29 @@ def tap_difference(taps, code, k):
     return taps[code][k - 1] - taps[code][31 - k]
 
 
-def slice_offsets(taps):
-    """Return each tested slice's offset in the held domain, against the ladder's DC taps at the middle code."""
+def slice_offsets(taps, common):
+    """Return each tested slice's offset in the held domain, against the ladder's DC taps at the middle code.
+
+    The slices sample the input through the switches. Where a switch cannot bring the input to a
+    slice's threshold, so that its search saturates, the slices are searched again with their hold
+    nodes driven directly, and the switches' failure reaches the model through their own runs.
+    """
     centres = {k: tap_difference(taps, MIDDLE_CODE, k) for k in POSITIONS}
+    offsets = slice_search(centres, common, direct=False)
+    if offsets is None:
+        log("model: searching the slices again with their hold nodes driven directly")
+        offsets = slice_search(centres, common, direct=True)
+    if offsets is None:
+        raise RuntimeError("model: a slice search saturated with its hold nodes driven directly")
+    return offsets
+
+
+def slice_search(centres, common, direct):
+    """Run the slice deck; return the offsets, or None when a search saturated."""
     parameters = "".join(f".param center{k}={centres[k]:.9g}\n" for k in POSITIONS)
-    text, folder = simulate("slice", block_deck("model_slice.sp", parameters))
+    parameters += f".param common={common:.9g} direct={int(direct)}\n"
+    name = "slice_direct" if direct else "slice"
+    text, folder = simulate(name, block_deck("model_slice.sp", parameters))
     figures = {}
     for line in text.splitlines():
         match = kit.FIGURE.match(line)
@@ -147,9 +165,10 @@ def slice_offsets(taps):
                 raise RuntimeError(f"model: the slice run printed no {name}")
         ones = round(figures[f"ones{k}"])
         if ones in (0, SLICE_DECISIONS):
-            raise RuntimeError(f"model: the search of slice {k} saturated ({ones} of {SLICE_DECISIONS} decisions were 1)")
+            log(f"model: the search of slice {k} saturated, {ones} of {SLICE_DECISIONS} decisions were 1")
+            return None
 
-    # read the held error at each slice's last decision, at the lat edge
+    # read the held difference at each slice's last decision, at the lat edge
     table = records.read_table(folder / "held.txt", 6)
     clock, difference, lat, search = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     edges = held_wave.rising_crossings(clock, lat, macro.vdd() / 2)
@@ -163,13 +182,13 @@ def slice_offsets(taps):
         held = held_wave.sample(clock, difference, found)[0]
         applied = held_wave.sample(clock, search, [edge])[0]
         offsets[k] = figures[f"found{k}"] + (held - applied) - centres[k]
-        log(f"model: slice {k}/{32 - k} threshold {1e3 * figures[f'found{k}']:+.2f} mV at the pins, "
-            f"held error {1e3 * (held - applied):+.2f} mV, offset {1e3 * offsets[k]:+.2f} mV against the taps")
+        log(f"model: slice {k}/{32 - k} threshold {1e3 * figures[f'found{k}']:+.2f} mV at the search source, "
+            f"held error {1e3 * (held - applied):+.2f} mV at lat, offset {1e3 * offsets[k]:+.2f} mV against the taps")
     return offsets
 
 
 def held_errors():
-    """Return the held error against the DC level, the hold capacitances and the aperture delay.
+    """Return the held error against the DC level, the hold capacitances, the aperture delay and the common mode.
 
     The whole core runs without the logic, a warm-up and then one sample at each level. In the
     same session the clocks are then held in the state at the aperture (switches off, preamps on,
@@ -218,12 +237,14 @@ def held_errors():
             raise RuntimeError(f"model: no single edge near sample {sample} of the held run")
         return found[0]
 
-    # held error at the lat edge of each level
-    points = []
+    # held error and common mode at the lat edge of each level
+    points, commons = [], []
     for index, level in enumerate(HELD_LEVELS_LSB):
         at = [near(lat_edges, HELD_WARM_UP + index)]
-        held = held_wave.sample(clock, positive, at)[0] - held_wave.sample(clock, negative, at)[0]
-        points.append((level * LSB, held - level * LSB))
+        high, low = held_wave.sample(clock, positive, at)[0], held_wave.sample(clock, negative, at)[0]
+        points.append((level * LSB, high - low - level * LSB))
+        commons.append((high + low) / 2)
+    common = float(np.mean(commons))
 
     # capacitance of each hold node at every level, of which the model takes the mean
     values = []
@@ -242,8 +263,8 @@ def held_errors():
     log(f"model: hold capacitance {1e12 * values[:, 0].min():.3f} to {1e12 * values[:, 0].max():.3f} pF (p), "
         f"{1e12 * values[:, 1].min():.3f} to {1e12 * values[:, 1].max():.3f} pF (n), aperture {1e12 * aperture:.1f} ps after clk")
     log("model: held error " + " ".join(f"{1e3 * error:+.2f}" for _, error in points) + " mV at "
-        + " ".join(f"{level:+.1f}" for level in HELD_LEVELS_LSB) + " LSB")
-    return points, capacitance, aperture
+        + " ".join(f"{level:+.1f}" for level in HELD_LEVELS_LSB) + f" LSB, common mode {common:.4f} V")
+    return points, capacitance, aperture, common
 
 
 def block_runs():
@@ -255,8 +276,8 @@ def block_runs():
     for side in "pn":
         log(f"model: on-resistance {side} " + " ".join(f"{ohms:.1f}" for _, ohms in resistance[side])
             + " ohm at " + " ".join(f"{volts:.4f}" for volts, _ in resistance[side]) + " V")
-    offsets = slice_offsets(taps)
-    errors, capacitance, aperture = held_errors()
+    errors, capacitance, aperture, common = held_errors()
+    offsets = slice_offsets(taps, common)
     return {
         "source_resistance": SOURCE_RESISTANCE,
         "aperture_delay": aperture,
@@ -381,6 +402,10 @@ class Twin:
             raise ValueError("the slice offsets need position 16")
         self.positions = np.array(positions, dtype=float)
         self.position_offsets = np.array([parameters["slice_offset"][k] for k in positions])
+        systematic = np.array([self.systematic_offset(k) for k in range(1, 32)])
+        self.base = np.array([[tap_difference(parameters["taps"], code, k) for k in range(1, 32)]
+                              for code in range(CODES)]) + systematic
+        self.drawn = {}
 
     def systematic_offset(self, k):
         centre = np.interp(16.0, self.positions, self.position_offsets)
@@ -389,10 +414,9 @@ class Twin:
         return 2.0 * centre - float(np.interp(float(32 - k), self.positions, self.position_offsets))
 
     def thresholds(self, trim_code, seed, sigma_mv):
-        taps = self.parameters["taps"]
-        random = random_offsets(seed, sigma_mv)
-        return np.array([tap_difference(taps, trim_code, k) + self.systematic_offset(k) + random[k - 1]
-                         for k in range(1, 32)])
+        if (seed, sigma_mv) not in self.drawn:
+            self.drawn[(seed, sigma_mv)] = random_offsets(seed, sigma_mv)
+        return self.base[trim_code] + self.drawn[(seed, sigma_mv)]
 
     def held(self, levels_volts):
         levels = np.asarray(levels_volts, dtype=float)

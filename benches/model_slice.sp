@@ -8,12 +8,15 @@ natwakeflash slice thresholds for the model at three positions
 .include benches/sources.inc
 .include benches/positions_load.inc
 
-* The model bench sets center31, center24 and center16 to the ladder's tap differences at
-* the middle code, from its own DC run of the ladder.
+* The model bench sets center31, center24 and center16 to the ladder's tap differences at the
+* middle code, from its own DC run of the ladder. With direct=0 the slices sample the input
+* through the switches, as in the macro. With direct=1 the hold nodes are also driven as in the
+* comparator's unit bench, through 75 ohm from the search source at the common mode common,
+* which swamps switches that cannot bring the input to a slice's threshold.
 
 * successive approximation of the thresholds of 31/1, 24/8 and 16/16 in turn, one decision a cycle
 * Each accumulator starts at its centre and moves by window / 2^(m+1) after its m-th decision,
-* down when the slice decided 1, so after 8 decisions it lies within 0.25 mV.
+* down when the slice decided 1, so after n decisions it lies within window / 2^(n+1).
 .param positions=3 decisions=8 window=128m t0=2.5n
 .param t_end={t0+period*(positions*decisions+1)}
 vwindow update 0 pulse(0 1 {t0+period+2.6n} 20p 20p 0.76n {period})
@@ -48,8 +51,13 @@ bones16 0 ones16 i={1p/0.78n}*v(update)*(v(q16) > vdd/2 ? 1 : 0)*(abs(v(slot)-2)
 
 * input of the next sample, switched 1.5 ns before it
 bsearch search 0 v=abs(v(nextslot)-1) < 0.5 ? v(acc24) : (abs(v(nextslot)-2) < 0.5 ? v(acc16) : v(acc31))
-binp inp_source 0 v=1.0+v(search)/2
-binn inn_source 0 v=1.0-v(search)/2
+.param pins={direct > 0.5 ? common : 1.0}
+binp inp_source 0 v=pins+v(search)/2
+binn inn_source 0 v=pins-v(search)/2
+bhp hp_source 0 v=common+v(search)/2
+bhn hn_source 0 v=common-v(search)/2
+rhp hp_source hp {direct > 0.5 ? 75 : 1e12}
+rhn hn_source hn {direct > 0.5 ? 75 : 1e12}
 
 * ladder at the middle trim code, awake
 vpd pd 0 0

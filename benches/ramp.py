@@ -9,11 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
+import model  # noqa: E402
 from measure import ramp  # noqa: E402
 
 WARM_UP = 3
 SEGMENTS = 3
 START_LSB, STOP_LSB, STEP_LSB = -16.5, 16.5, 0.25
+MODEL_TRIM_CODE = 8
 
 
 def main():
@@ -39,6 +41,19 @@ def main():
     print("ramp: transitions " + " ".join(
         f"T{k} {found[k]:+.2f}" if found[k] is not None else f"T{k} none" for k in (1, 8, 16, 24, 31)), flush=True)
     print(f"missing_codes = {len(missing)}")
+
+    # run the model on the same levels and trim code (macro.transient's default), with parameters
+    # from its own block runs at this corner
+    print(f"ramp: model block runs at {macro.corner()}", flush=True)
+    folder = model.run_folder("model")
+    path = folder / "parameters.txt"
+    model.write_parameters(model.block_runs(), path, macro.corner())
+    modelled = model.Model(folder, path).levels(MODEL_TRIM_CODE, 1, 0.0, np.asarray(levels) * macro.LSB)
+    expected = ramp.transitions(levels, modelled)
+    error, worst = ramp.largest_difference(expected, found)
+    print(f"ramp: model T{worst} {expected[worst]:+.2f} LSB against {found[worst]:+.2f} LSB on transistors, "
+          f"missing on the model {ramp.missing_codes(levels, modelled)}", flush=True)
+    print(f"model_error_lsb = {error:.3f}")
 
 
 if __name__ == "__main__":
