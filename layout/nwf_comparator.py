@@ -17,11 +17,11 @@ DEVICES = {
     "xmrb": ("n", 9.2, 0.5, 2),
     "xmta": ("n", 1.0, 0.6, 1),
     "xmtb": ("n", 1.0, 0.6, 1),
-    "xmlt": ("n", 2.0, 0.15, 2),
-    "xmlp": ("n", 2.0, 0.3, 2),
-    "xmln": ("n", 2.0, 0.3, 2),
-    "xmcp": ("n", 1.0, 0.15, 1),
-    "xmcn": ("n", 1.0, 0.15, 1),
+    "xmlt": ("n", 2.0, 0.15, 1),
+    "xmlp": ("n", 2.0, 0.3, 1),
+    "xmln": ("n", 2.0, 0.3, 1),
+    "xmcp": ("n", 2.0, 0.3, 1),
+    "xmcn": ("n", 2.0, 0.3, 1),
     "xmpp": ("p", 1.0, 0.15, 1),
     "xmpn": ("p", 1.0, 0.15, 1),
     "xmrs": ("p", 0.5, 0.15, 1),
@@ -250,24 +250,28 @@ def draw_resistors(top, x_left, rail_vdda):
 
 # latch rows (um above the vssa rail's bottom edge), placed for these finger widths and lengths
 LATCH_DRAWN = {
-    "xmlt": (1.0, 0.15), "xmlp": (1.0, 0.3), "xmcp": (1.0, 0.15), "xmpp": (1.0, 0.15), "xmrp": (0.5, 0.15),
+    "xmlt": (2.0, 0.15), "xmlp": (2.0, 0.3), "xmcp": (2.0, 0.3), "xmpp": (1.0, 0.15), "xmrp": (0.5, 0.15),
     "xmrs": (0.5, 0.15), "xmsn": (0.5, 0.15), "xmsp": (1.0, 0.15), "xmb1": (2.0, 0.15), "xmb2": (2.0, 0.15),
     "xmb3": (0.5, 0.15), "xmb4": (0.5, 0.15),
 }
 N1_Y = 1.3
-N2_Y = 3.0
 OUT_N_Y = 3.5
 P1_Y = 5.1
-P2_Y = 6.5
+P2_Y = 6.6
 WELL_BOTTOM = 4.65
 LATCH_TAP = (7.8, 8.2)
-LATCH_HALF = 5.3
+LATCH_HALF = 6.295
+CORE_LEFT = -3.11
+INVERTER_LEFT = -4.11
+NOR_LEFT = -6.16
+TAIL_CONTACT = 0.345
+STACK_Y = 3.65
 SR_CONTACT_Y = 3.15
 Q_Y = 4.5
 QB_Y = 2.9
 CROSS_LOW = 4.3
 CROSS_HIGH = 4.77
-LAT_TOP = 7.33
+LAT_TOP = 7.43
 
 
 def string(cell, x0, y0, names, kind, source_drain=kit.SOURCE_DRAIN, end_width=None):
@@ -288,100 +292,103 @@ def gate_contact(cell, x, y, gate, metal=True):
         kit.mcon(cell, x, y)
 
 
-def draw_latch_half(half):
+def draw_latch_half(half, tail):
     """Left half of the StrongARM, its output inverter and one SR latch gate, about x = 0."""
-    # draw the tail and input fingers on one diffusion, ls at the centre line
-    n1 = string(half, -1.765, N1_Y, ["xmlt", "xmlp", "xmlp"], "n")
-    n1_mid = N1_Y + finger_width("xmlt") / 2
-    vssa_x, ls_outer, xp_x, ls_centre = n1["strips"]
-    lat_gate, pp_outer, pp_inner = n1["gates"]
+    # draw the cross-coupled NMOS and the input on one diffusion, ls at its inner end
+    band = string(half, CORE_LEFT, N1_Y, ["xmcp", "xmlp"], "n")
+    band_top = N1_Y + finger_width("xmlp")
+    setb_x, xp_x, ls_x = band["strips"]
+    cross_gate, pp_gate = band["gates"]
 
-    # stack the cross-coupled NMOS and PMOS on one gate above the inputs
-    n2 = string(half, -1.175, N2_Y, ["xmcp"], "n")
-    p1 = string(half, -1.175, P1_Y, ["xmpp"], "p")
-    setb_x, _ = n2["strips"]
-    rect(half, "poly", n2["gates"][0][0], N2_Y, n2["gates"][0][1], P1_Y + finger_width("xmpp"))
+    # stack the cross-coupled and reset PMOS above, their setb strips over the band's
+    p1 = string(half, CORE_LEFT, P1_Y, ["xmpp"], "p")
+    p2 = string(half, CORE_LEFT, P2_Y, ["xmrs", "xmrp"], "p")
+    if p1["gates"][0][0] != cross_gate[0] or p1["strips"][1] != p2["strips"][1]:
+        raise ValueError("the PMOS rows no longer line up with the band")
 
-    # put the reset PMOS above, its setb strip over the pair's
-    p2 = string(half, -2.055, P2_Y, ["xmrp", "xmrs"], "p")
+    # run the cross gate up to the PMOS, narrowing to its length below the PMOS row
+    rect(half, "poly", cross_gate[0], band_top, cross_gate[1], P1_Y - 0.1)
 
     # draw the output inverter on one gate
-    out_n = string(half, -3.115, OUT_N_Y, ["xmsn"], "n")
-    out_p = string(half, -3.115, P1_Y, ["xmsp"], "p")
+    out_n = string(half, INVERTER_LEFT, OUT_N_Y, ["xmsn"], "n")
+    out_p = string(half, INVERTER_LEFT, P1_Y, ["xmsp"], "p")
     rect(half, "poly", out_n["gates"][0][0], OUT_N_Y, out_n["gates"][0][1], P1_Y)
 
     # run the NOR's q and set gates through both diffusions
-    sr_n = string(half, -5.165, OUT_N_Y, ["xmb4", "xmb3"], "n", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
-    sr_p = string(half, -5.165, P1_Y, ["xmb2", "xmb1"], "p", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
+    sr_n = string(half, NOR_LEFT, OUT_N_Y, ["xmb4", "xmb3"], "n", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
+    sr_p = string(half, NOR_LEFT, P1_Y, ["xmb2", "xmb1"], "p", source_drain=0.75, end_width=kit.SOURCE_DRAIN)
     for (low, high) in sr_n["gates"]:
         rect(half, "poly", low, OUT_N_Y, high, P1_Y)
 
     # cover each band with its implant and the PMOS with one well
-    rect(half, "nsdm", -5.29, N1_Y - 0.125, 0.0, OUT_N_Y + 0.5 + 0.125)
-    rect(half, "psdm", -5.29, P1_Y - 0.125, 0.0, P1_Y + 2.0 + 0.125)
-    rect(half, "nwell", -5.4, WELL_BOTTOM, 0.0, LATCH_TAP[1] + 0.18)
+    rect(half, "nsdm", NOR_LEFT - 0.125, N1_Y - 0.125, 0.0, OUT_N_Y + 0.5 + 0.125)
+    rect(half, "psdm", NOR_LEFT - 0.125, P1_Y - 0.125, 0.0, P1_Y + 2.0 + 0.125)
+    rect(half, "nwell", NOR_LEFT - 0.235, WELL_BOTTOM, 0.0, LATCH_TAP[1] + 0.18)
 
     # tie the supply strips to the rail and the well tap
-    for x, low in ((vssa_x, N1_Y), (out_n["strips"][0], OUT_N_Y), (sr_n["strips"][1], OUT_N_Y)):
+    for x, low in ((out_n["strips"][0], OUT_N_Y), (sr_n["strips"][1], OUT_N_Y)):
         rect(half, "li", x - 0.085, 0.3, x + 0.085, low + 0.25)
-    for x, low in ((p1["strips"][1], P1_Y), (p2["strips"][1], P2_Y), (out_p["strips"][0], P1_Y), (sr_p["strips"][2], P1_Y)):
+    for x, low in ((p1["strips"][1], P1_Y), (out_p["strips"][0], P1_Y), (sr_p["strips"][2], P1_Y)):
         rect(half, "li", x - 0.085, low + 0.25, x + 0.085, sum(LATCH_TAP) / 2)
 
-    # join ls with one met1 bar
-    for x in (ls_outer, ls_centre):
-        kit.mcon(half, x, n1_mid - 0.25, vertical=False)
-    rect(half, "met1", ls_outer, n1_mid - 0.335, ls_centre, n1_mid - 0.165)
+    # drop the tail's vssa strip to the rail in met1
+    kit.cuts(half, "mcon", -tail["half"] + 0.1, tail["vssa"] - 0.085, -0.05, tail["vssa"] + 0.085, kit.CONTACT, kit.MCON_PITCH)
+    rect(half, "met1", -tail["half"] + 0.15, RAIL_VSSA[0], 0.0, tail["vssa"] + 0.115)
 
-    # take the pp gates down to the met3 line
+    # join ls: the band's inner strip to the tail's upper strip
+    kit.mcon(half, ls_x, tail["ls"], vertical=False)
+    kit.mcon(half, -0.5, tail["ls"], vertical=False)
+    rect(half, "met1", ls_x, tail["ls"] - 0.085, 0.0, tail["ls"] + 0.085)
+
+    # take the pp gate down to the met3 line
     contact_y = N1_Y - 0.35
-    for gate in (pp_outer, pp_inner):
-        gate_contact(half, (gate[0] + gate[1]) / 2, contact_y, gate, metal=False)
-        rect(half, "poly", gate[0], contact_y, gate[1], N1_Y)
-    rect(half, "li", (pp_outer[0] + pp_outer[1]) / 2 - 0.165, contact_y - 0.085, (pp_inner[0] + pp_inner[1]) / 2, contact_y + 0.085)
-    rect(half, "npc", -1.1, contact_y - 0.185, 0.0, contact_y + 0.185)
-    kit.stack(half, (pp_outer[0] + pp_outer[1]) / 2, contact_y, "met3")
+    pp_x = (pp_gate[0] + pp_gate[1]) / 2
+    gate_contact(half, pp_x, contact_y, pp_gate, metal=False)
+    rect(half, "poly", pp_gate[0], contact_y, pp_gate[1], N1_Y)
+    kit.stack(half, pp_x, contact_y, "met3")
 
-    # take lat from the tail gate across the centre and up in met3
-    lat_y = N2_Y - 0.4
-    lat_x = lat_gate[0] + 0.025
-    kit.poly_contact(half, lat_x, lat_y)
-    rect(half, "poly", lat_gate[0], N1_Y + 1.0, lat_gate[1], lat_y)
-    rect(half, "li", lat_x, lat_y - 0.085, 0.0, lat_y + 0.085)
-    rect(half, "li", -0.085, lat_y - 0.085, 0.0, 3.6)
-    kit.stack(half, 0.0, 3.6, "met3")
-    rect(half, "met3", -0.15, 3.6, 0.0, LAT_TOP)
+    # Contact the tail gate past its end and bring lat to the centre in li, clear of the
+    # tail's strips, because the band's ls bar holds met1 above the gate.
+    lat_x = -tail["half"] - TAIL_CONTACT
+    kit.poly_contact(half, lat_x, tail["gate"])
+    rect(half, "li", lat_x - 0.085, tail["gate"], lat_x + 0.085, STACK_Y + 0.085)
+    rect(half, "li", lat_x - 0.085, STACK_Y - 0.085, 0.0, STACK_Y + 0.085)
+    kit.stack(half, 0.0, STACK_Y, "met3")
+    rect(half, "met3", -0.15, STACK_Y, 0.0, LAT_TOP)
     kit.via1(half, 0.0, LAT_TOP)
     kit.via2(half, 0.0, LAT_TOP)
 
     # feed lat to both reset gates through one poly bar
-    reset_low = p2["gates"][0]
-    rect(half, "poly", reset_low[0], P2_Y + 0.6, -0.875, P2_Y + 0.75)
-    kit.poly_contact(half, -1.04, LAT_TOP)
-    kit.mcon(half, -1.04, LAT_TOP, vertical=False)
-    rect(half, "met1", -1.04, LAT_TOP - 0.085, 0.0, LAT_TOP + 0.085)
+    reset_left, reset_right = p2["gates"]
+    lat_contact = reset_right[1] + 0.135
+    rect(half, "poly", reset_left[0], P2_Y + 0.6, lat_contact + 0.165, P2_Y + 0.75)
+    kit.poly_contact(half, lat_contact, LAT_TOP)
+    kit.mcon(half, lat_contact, LAT_TOP, vertical=False)
+    rect(half, "met1", lat_contact, LAT_TOP - 0.085, 0.0, LAT_TOP + 0.085)
 
-    # join xp
-    kit.mcon(half, xp_x, N1_Y + 0.8)
-    kit.mcon(half, xp_x, N2_Y + 0.5)
-    rect(half, "met1", xp_x - 0.085, N1_Y + 0.8, xp_x + 0.085, N2_Y + 0.5)
-    xp_reset = p2["strips"][0]
-    kit.mcon(half, xp_reset, P2_Y + 0.25)
-    rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_x, N1_Y + 0.885)
-    rect(half, "met1", xp_reset - 0.085, N1_Y + 0.715, xp_reset + 0.085, P2_Y + 0.25)
+    # take xp up to the reset PMOS in met3, over the cross-coupling lines
+    xp_reset = p2["strips"][2]
+    rect(half, "li", xp_x - 0.085, band_top - 0.2, xp_x + 0.085, STACK_Y)
+    kit.stack(half, xp_x, STACK_Y, "met3")
+    kit.stack(half, xp_reset, P2_Y + 0.25, "met3")
+    rect(half, "met3", xp_x - 0.15, STACK_Y, xp_x + 0.15, P2_Y + 0.4)
+    rect(half, "met3", xp_x - 0.15, P2_Y + 0.1, xp_reset, P2_Y + 0.4)
 
     # strap setb
-    for y in (N2_Y + 0.5, P1_Y + 0.5, P2_Y + 0.25):
+    for y in (band_top - 0.2, P1_Y + 0.5, P2_Y + 0.25):
         kit.mcon(half, setb_x, y)
-    rect(half, "met1", setb_x - 0.085, N2_Y + 0.5, setb_x + 0.085, P2_Y + 0.25)
+    rect(half, "met1", setb_x - 0.085, band_top - 0.2, setb_x + 0.085, P2_Y + 0.25)
 
     # take setb to the inverter gate
     inverter_gate = out_p["gates"][0]
     setb_y = P1_Y + 1.35
-    gate_contact(half, -2.45, setb_y, inverter_gate)
+    setb_contact = inverter_gate[1] + 0.225
+    gate_contact(half, setb_contact, setb_y, inverter_gate)
     rect(half, "poly", inverter_gate[0], P1_Y + 1.0, inverter_gate[1], setb_y)
-    kit.via1(half, -2.45, setb_y)
+    kit.via1(half, setb_contact, setb_y)
     kit.via1(half, setb_x, setb_y)
-    rect(half, "met2", -2.45, setb_y - 0.07, setb_x, setb_y + 0.07)
+    rect(half, "met1", setb_x - 0.16, setb_y, setb_x + 0.16, P2_Y + 0.25)
+    rect(half, "met2", setb_contact, setb_y - 0.07, setb_x, setb_y + 0.07)
 
     # take set to the NOR
     set_x = out_n["strips"][1]
@@ -406,13 +413,18 @@ def draw_latch_half(half):
     kit.mcon(half, qb_outer, P1_Y + 1.0)
     rect(half, "met1", qb_outer - 0.085, OUT_N_Y + 0.165, qb_inner, OUT_N_Y + 0.335)
     rect(half, "met1", qb_outer - 0.085, OUT_N_Y + 0.25, qb_outer + 0.085, P1_Y + 1.0)
-    return {"q_gate": (q_gate[0] + q_gate[1]) / 2, "qb": qb_outer}
+    return {"q_gate": (q_gate[0] + q_gate[1]) / 2, "qb": qb_outer, "setb": setb_x, "cross_gate": (cross_gate[0] + cross_gate[1]) / 2}
 
 
 def draw_latch(top, centre):
-    """Both halves about the centre line, then the crossings that cannot be mirrored."""
+    """The tail on the centre line, both halves about it, then the crossings that cannot be mirrored."""
+    # draw the tail as one finger across the centre line, its ls strip at the band's top edge
+    width, length = finger_width("xmlt"), DEVICES["xmlt"][2]
+    tail_bottom = N1_Y + finger_width("xmlp") - 2 * kit.SOURCE_DRAIN - length
+    tail = vertical_device(top, ["xmlt"], centre - width / 2, tail_bottom)
+
     half = gdstk.Cell("latch_half")
-    points = draw_latch_half(half)
+    points = draw_latch_half(half, {"vssa": tail["strips"][0], "ls": tail["strips"][1], "gate": tail["gates"][0], "half": width / 2})
     for polygon in half.polygons:
         left = polygon.copy()
         left.translate(centre, 0)
@@ -423,14 +435,13 @@ def draw_latch(top, centre):
 
     # Contact the two cross-coupled gates at different heights, so that their met1 runs can
     # pass each other. This crossing and the q and qb routes are the only unmirrored wiring.
-    setb_x = -1.03
     for sign, y in ((-1, CROSS_LOW), (1, CROSS_HIGH)):
-        x_gate = centre + sign * 0.81
-        x_via = centre + sign * 0.3
+        x_gate = centre - sign * points["cross_gate"]
+        x_via = x_gate - sign * 0.3
         kit.poly_contact(top, x_gate, y)
         rect(top, "li", min(x_gate, x_via), y - 0.085, max(x_gate, x_via), y + 0.085)
         kit.mcon(top, x_via, y, vertical=False)
-        rect(top, "met1", x_via, y - 0.085, centre - sign * (-setb_x), y + 0.085)
+        rect(top, "met1", x_via, y - 0.085, centre + sign * points["setb"], y + 0.085)
 
     # cross q in met2 and qb in met3
     q_gate, qb_x = points["q_gate"], points["qb"]

@@ -44,9 +44,11 @@ xmlp xp pp ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=
 xmln xn pn ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * StrongARM cross-coupled inverters
-* 1/0.15: minimum length for regeneration speed
-xmcp setb resetb xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmcn resetb setb xn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* NMOS 2/0.3 for matching: referred through the preamp, their mismatch was about 2.6 mV at
+* 1/0.15 and under 1 mV at 2/0.3 (schematic slice bench, ss_85C_1v70, mismatch seeds 1 to 40)
+xmcp setb resetb xp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmcn resetb setb xn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* PMOS 1/0.15: minimum length for regeneration speed
 xmpp setb resetb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmpn resetb setb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
