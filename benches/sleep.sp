@@ -19,7 +19,7 @@ vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise+100p} {vdd})
 
 * average ten cycles once the open ladder has drained, five of its 4RC/pi^2 and 200 ns at least
 * string and bottom trim at code 8 at ff_85C_1v90, and 31 taps of 3.17 pF
-.param ladder_r=1345 ladder_c={31*3.17p}
+.param ladder_r=1367 ladder_c={31*3.17p}
 .param drain={4*ladder_r*ladder_c/9.8696}
 .param window_start={pd_rise+max(200n, 5*drain)} window_stop={window_start+10*period}
 

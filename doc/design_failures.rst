@@ -98,11 +98,11 @@ No series budget left for the power-down switch
    fixed half-unit resistor was added at each end.
 
 Trim code 8 off centre
-   Code 8 was set on the ladder alone at the typical corner. The whole circuit at tt_27C_1v80
-   trims to code 9, because the comparators at the ends add about 7.7 mV of systematic offset at
-   taps 31/1, and the steps near code 8 are 0.5 to 0.6 LSB rather than 0.5. Every corner still
-   trims within the range (codes 7 to 9), and the ladder is to be re-centred on the whole
-   circuit's T31 - T1 in the next cut.
+   Code 8 was set on the ladder alone at the typical corner. With the extracted comparators at
+   tt_27C_1v80 the span search (benches/span.py at one code) gave T31 - T1 0.70 LSB wide at code 8
+   and 0.15 LSB wide at code 7, a step of 0.55 LSB, because the comparators at the ends add
+   systematic offset at taps 31/1. The fixed resistor at each end grew from U/2 to U/2 + U/5, and
+   code 8 then read -0.09 LSB at tt_27C_1v80 in the same search.
 
 Benches
 -------

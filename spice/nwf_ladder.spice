@@ -181,9 +181,15 @@ xcap31b t31 vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * 3.3 kohm um at ss_m20C_1v70, where the standard device has 9.9 kohm um.
 * 480/0.15 lvt for bit 0: 3.9 ohm at tt, halved for each bit above
 * fixed bottom resistor
-* U/2: sets code 8 to the nominal span with the switch and source resistance
-xrbotfa refn nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
-xrbotfb refn nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+* U/2 + U/5: puts code 8 on 30 LSB of the whole circuit's T31 - T1 at tt_27C_1v80, where
+* U/2 left code 8 0.70 LSB wide and code 7 0.15 LSB wide
+xrbotfa refn nbf vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotfb refn nbf vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotfc nbf nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotfd nbf nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotfe nbf nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotff nbf nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrbotfg nbf nb0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
 
 * bottom bit 0
 * U/6, one step of about 0.5 LSB in T31 - T1 with both ends
@@ -233,9 +239,14 @@ xsbot3 nb3 trim_n3 rb vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 as=10.1
 * string in every mode, which removes 0.5 V of back bias.
 * 3 x 600/0.15 for bit 0: 3.9 ohm at tt, halved for each bit above
 * fixed top resistor
-* U/2: sets code 8 to the nominal span with the switch and source resistance
-xrtopfa rt nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
-xrtopfb rt nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+* U/2 + U/5, as at the bottom
+xrtopfa rt ntf vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopfb rt ntf vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopfc ntf nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopfd ntf nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopfe ntf nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopff ntf nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
+xrtopfg ntf nt0 vssa sky130_fd_pr__res_high_po w=5.73 l=0.8
 
 * top bit 0
 * U/6, one step of about 0.5 LSB in T31 - T1 with both ends

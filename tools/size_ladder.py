@@ -31,7 +31,8 @@ CAP_PLATE = 28.0
 CAP_PLATES = 2
 SWITCH_FRACTION = 0.2
 BIT0_UNITS = 1 / 6
-FIXED_UNITS = 1 / 2
+# U/2 + U/5, from the whole circuit's span at code 8 at tt_27C_1v80
+FIXED_UNITS = 1 / 2 + 1 / 5
 TOP_SWITCH_WIDTH = 150
 SWITCH_LOAD = 30e-15
 BENCH = kit.ROOT / "benches" / "ladder_unit.sp"
