@@ -118,14 +118,22 @@ Searches that ran twice
    control blocks now only set the thread count.
 
 Offset sigma doubled in the new slice bench
-   The slice bench now drives the taps from nwf_ladder and loads the hold nodes with the array's
-   preamps. In it the first comparator's offset sigma at ss_85C_1v70 is 5.4 mV, against 3.2 mV
-   in the old bench with ideal taps behind 300 ohm (schematic, 27 to 30 samples each, run by
-   tools/simulate.py with fixed seeds). With the present comparator it is 6.0 mV, and 5.7 mV
-   with the ladder, switches, clocks and other slices held at their nominal devices, so the rise
-   is the slice's own offset as the new bench sees it, not the mismatch of the blocks around it.
-   Restoring the StrongARM inputs to 4/0.3 gave 5.3 mV. The cause is not found yet, and the
-   extracted slice misses the 6 mV limit at two corners, so the row stays open.
+   The slice bench drives the taps from nwf_ladder and loads the hold nodes with the array's
+   preamps, and in it the extracted slice missed the 6 mV limit at ss_85C_1v70 (6.50 mV) and
+   ff_85C_1v90 (6.21 mV). Runs of the schematic slice at ss_85C_1v70 (tools/simulate.py with
+   --mismatch, 12 to 16 seeds each) with mismatch left on one group of devices at a time gave
+   about 4.6 mV from the preamp input pairs, 3.8 mV from the StrongARM inputs, 2.6 mV from the
+   StrongARM NMOS cross pair (1/0.15) and 1.2 mV from the blocks around the slice, so the latch
+   referred through a preamp gain near 3.7 was as large as the preamp itself. The kit's mismatch
+   model also scales each finger's delvto by (0.035*7/w + 0.965)(0.001*56/(w*l) + 0.999), so the
+   StrongARM inputs drawn as two 1 um fingers carried about 21% more sigma than one 2 um device
+   (5.58 against 5.33 mV in the schematic slice, seeds 1 to 40). The cross pair became 2/0.3 and
+   every latch NMOS is drawn as one 2 um finger, and the extracted slice's offset sigma at
+   ss_85C_1v70 fell to 4.82 mV (signoff sim slice, 40 runs). Its latch tau at tt_27C_1v80 rose from
+   54.0 to 77.5 ps (extracted, nominal devices) and the decision time at ss_m20C_1v70 from 1.086 to
+   1.181 ns. A longer load resistor (50 um) raised the preamp gain and gave 5.07 mV, but the
+   decision took 1.94 ns at ss_m20C_1v70, and wider StrongARM inputs (3/0.3) gave 5.02 mV at the
+   cost of half as much kick again, so neither was taken.
 
 Span search stopped by its own check
    The span bench compares the analog accumulator of its in-transient search with the level its

@@ -44,8 +44,8 @@ xmlp xp pp ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=
 xmln xn pn ls vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * StrongARM cross-coupled inverters
-* NMOS 2/0.3 for matching: referred through the preamp, their mismatch was about 2.6 mV at
-* 1/0.15 and under 1 mV at 2/0.3 (schematic slice bench, ss_85C_1v70, mismatch seeds 1 to 40)
+* NMOS 2/0.3 for matching: this pair alone gave 2.6 mV of offset sigma at 1/0.15 (schematic slice
+* bench, ss_85C_1v70, 12 seeds); 2/0.3 has a third of its threshold sigma
 xmcp setb resetb xp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmcn resetb setb xn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * PMOS 1/0.15: minimum length for regeneration speed
