@@ -70,6 +70,10 @@ def main():
     found = macro.codes(measures, range(cycles))
     samples = [(cycle, levels[cycle], code) for cycle, (code, _) in enumerate(found) if cycle >= SLEEP_CYCLES]
 
+    # keep each code beside its settled one, for the datasheet's wake-up plot
+    (macro.run_folder("wake") / "codes.txt").write_text("".join(
+        f"{(macro.edge(cycle) - PD_FALL) * 1e9:.3f} {level:+.1f} {code} {settled[level]}\n" for cycle, level, code in samples))
+
     # time each level as if its codes were the only ones checked, then all together
     for level in LEVELS_LSB:
         own = [(cycle, lev, code if lev == level else settled[lev]) for cycle, lev, code in samples]
