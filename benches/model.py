@@ -554,9 +554,15 @@ def main():
     sndr, seed, code, worst = min(results, key=lambda entry: entry[0])
     log(f"model: lowest SNDR on seed {seed} at code {code}")
 
-    # code density of an overdriven sine on that die
+    # code density of an overdriven sine on that die; a record that misses an end code has no DNL
     codes = model.sine(code, seed, SIGMA_MV, DENSITY_AMPLITUDE, DENSITY_BIN, DENSITY_LENGTH)
-    linearity = density.linearity(codes)
+    counts = density.histogram(codes)
+    missing = [index for index, count in enumerate(counts) if count == 0]
+    linearity = None
+    if counts[0] and counts[-1]:
+        linearity = density.linearity(codes)
+    else:
+        log(f"model: the code-density record never reaches codes {missing}, so it gives no DNL or INL")
     log(f"model: {model.runs} model runs took {model.seconds:.0f} s")
 
     # span after trim over many dies, from the same parameters in Python
@@ -569,8 +575,10 @@ def main():
     print(f"sfdr_db = {worst['sfdr_db']:.3f}")
     print(f"thd_dbc = {worst['thd_dbc']:.3f}")
     print(f"enob = {(sndr - 1.76) / 6.02:.3f}")
-    print(f"dnl_lsb = {np.max(np.abs(linearity['dnl'])):.3f}")
-    print(f"inl_lsb = {np.max(np.abs(linearity['inl'])):.3f}")
+    print(f"missing_codes = {len(missing)}")
+    if linearity is not None:
+        print(f"dnl_lsb = {np.max(np.abs(linearity['dnl'])):.3f}")
+        print(f"inl_lsb = {np.max(np.abs(linearity['inl'])):.3f}")
     print(f"trim_share = {share:.3f}")
     print(f"trim_failures = {failures}")
 
