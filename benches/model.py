@@ -291,7 +291,10 @@ def block_runs():
 
 def write_parameters(parameters, path, corner=None):
     """Write the model's parameter file."""
-    lines = [FORMAT + ": one keyword and its numbers a line, in volts, ohms, farads and seconds"]
+    lines = [FORMAT + ": one keyword and its numbers a line, in volts, ohms, farads and seconds:"
+             " source_resistance OHMS, aperture_delay SECONDS, hold_capacitance p|n FARADS,"
+             " on_resistance p|n PIN_VOLTS OHMS, held_error DIFFERENCE_VOLTS ERROR_VOLTS,"
+             " slice_offset POSITION VOLTS, tap CODE INDEX VOLTS"]
     if corner:
         lines.append(f"# {corner}, from the model bench's own block runs")
     lines.append(f"source_resistance {parameters['source_resistance']:.9g}")

@@ -270,13 +270,22 @@ module nwf_model (
         trk = 0;
     end
 
+    // open the switches at once in power-down, where the latches do not fire
+    always @(posedge pd) begin
+        track_to_now();
+        tracking = 0;
+        trk = 0;
+    end
+
     // sample at the aperture, add the array's kick, and decide
     always @(negedge trk) begin : decide
         logic [31:1] next;
-        held = hold_p - hold_n;
-        held = held + lookup(HELD_ERROR, held);
-        for (int k = 1; k <= 31; k++) next[k] = held > threshold[k];
-        decided <= #(DECISION_DELAY) next;
+        if (!pd) begin
+            held = hold_p - hold_n;
+            held = held + lookup(HELD_ERROR, held);
+            for (int k = 1; k <= 31; k++) next[k] = held > threshold[k];
+            decided <= #(DECISION_DELAY) next;
+        end
     end
 
     assign therm = decided;
