@@ -510,21 +510,21 @@ def trim_die(read, log_line=None):
     return code, ""
 
 
-def trim_share(parameters):
+def trim_share(parameters, dies=DIES, sigma_mv=SIGMA_MV):
     """Return the share of the fixed dies whose span error after trim lies within the limit, and the failures."""
     twin = Twin(parameters)
     within, failures = 0, 0
-    for seed in DIES:
+    for seed in dies:
         def read(code, levels_lsb, seed=seed):
-            return twin.codes(twin.thresholds(code, seed, SIGMA_MV), np.asarray(levels_lsb) * LSB)
+            return twin.codes(twin.thresholds(code, seed, sigma_mv), np.asarray(levels_lsb) * LSB)
 
         code, reason = trim_die(read)
         if reason:
             failures += 1
             continue
-        if abs(span_error(twin, twin.thresholds(code, seed, SIGMA_MV))) <= SPAN_LIMIT_LSB:
+        if abs(span_error(twin, twin.thresholds(code, seed, sigma_mv))) <= SPAN_LIMIT_LSB:
             within += 1
-    return within / len(DIES), failures
+    return within / len(dies), failures
 
 
 def main():
@@ -552,7 +552,7 @@ def main():
         codes = model.sine(code, seed, SIGMA_MV, SINE_AMPLITUDE, SINE_BIN, SINE_LENGTH)
         result = spectrum.analyse(codes, SINE_BIN, length=SINE_LENGTH)
         results.append((result["sndr_db"], seed, code, result))
-        log(f"model: seed {seed} trimmed to code {code}, SNDR {result['sndr_db']:.2f} dB, "
+        log(f"model: seed {seed} at code {code}, SNDR {result['sndr_db']:.2f} dB, "
             f"SFDR {result['sfdr_db']:.2f} dB, THD {result['thd_dbc']:.2f} dBc")
     sndr, seed, code, worst = min(results, key=lambda entry: entry[0])
     log(f"model: lowest SNDR on seed {seed} at code {code}")

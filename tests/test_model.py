@@ -192,6 +192,38 @@ class ParameterFiles(ModelCase):
         self.assertIn("lacks tap 15 31", self.run_with(self.folder / "short.txt"))
 
 
+def trimmable_parameters(centre_span=30.0):
+    """Return an ideal converter whose span grows 0.5 LSB a trim code and is centre_span LSB at code 8."""
+    parameters = model.ideal_parameters()
+    for code in range(model.CODES):
+        scale = (centre_span + (code - 8) * 0.5) / 30
+        parameters["taps"][code] = model.COMMON_MODE + (np.arange(1, 32) - 16) * LSB / 2 * scale
+    return parameters
+
+
+class Span(unittest.TestCase):
+
+    def test_span_error_of_known_spans(self):
+        print("model: the span error is T31 - T1 - 30 LSB, with its sign, at each trim code", flush=True)
+        twin = model.Twin(trimmable_parameters())
+        for code, expected in ((8, 0.0), (10, 1.0), (4, -2.0)):
+            self.assertAlmostEqual(model.span_error(twin, twin.thresholds(code, 1, 0.0)), expected, places=6)
+
+    def test_span_error_follows_the_held_error(self):
+        print("model: a held gain of 1 % shrinks the span by 0.3 LSB", flush=True)
+        parameters = trimmable_parameters()
+        parameters["held_error"] = [(-0.4, -0.004), (0.4, 0.004)]
+        twin = model.Twin(parameters)
+        self.assertAlmostEqual(model.span_error(twin, twin.thresholds(8, 1, 0.0)), 30 / 1.01 - 30, places=4)
+
+    def test_trim_share_of_trimmable_and_untrimmable_ladders(self):
+        print("model: every die of a trimmable ideal ladder trims within 0.5 LSB, none of a fixed span 1 LSB wide", flush=True)
+        self.assertEqual(model.trim_share(trimmable_parameters(31.0), dies=range(1, 11), sigma_mv=0.0), (1.0, 0))
+        fixed = model.ideal_parameters()
+        fixed["taps"][:] = model.COMMON_MODE + (np.arange(1, 32) - 16) * LSB / 2 * 31 / 30
+        self.assertEqual(model.trim_share(fixed, dies=range(1, 11), sigma_mv=0.0)[0], 0.0)
+
+
 class Encoder(unittest.TestCase):
 
     def test_single_bubble_is_removed(self):
