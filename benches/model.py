@@ -49,7 +49,7 @@ def log(line):
 
 
 def run_folder(name):
-    """Return a fresh folder for one block run, under sign-off's own folder where there is one."""
+    """Return the folder of one run, under sign-off's own folder where there is one."""
     if "SIGNOFF_DIR" in os.environ:
         base = Path(os.environ["SIGNOFF_DIR"])
     else:
@@ -450,7 +450,7 @@ def random_offsets(seed, sigma_mv):
     for _ in range(31):
         radius = math.sqrt(-2.0 * math.log(uniform()))
         angle = 2.0 * 3.14159265358979323846 * uniform()
-        offsets.append(sigma_mv * 1e-3 * radius * math.cos(angle))
+        offsets.append((sigma_mv * 1e-3) * (radius * math.cos(angle)))
     return np.array(offsets)
 
 
