@@ -557,8 +557,13 @@ def main():
     sndr, seed, code, worst = min(results, key=lambda entry: entry[0])
     log(f"model: lowest SNDR on seed {seed} at code {code}")
 
+    # keep the worst die's record for the datasheet
+    worst_codes = model.sine(code, seed, SIGMA_MV, SINE_AMPLITUDE, SINE_BIN, SINE_LENGTH)
+    (folder / "sine_worst.txt").write_text("".join(f"{value}\n" for value in worst_codes))
+
     # code density of an overdriven sine on that die; a record that misses an end code has no DNL
     codes = model.sine(code, seed, SIGMA_MV, DENSITY_AMPLITUDE, DENSITY_BIN, DENSITY_LENGTH)
+    (folder / "density.txt").write_text("".join(f"{value}\n" for value in codes))
     counts = density.histogram(codes)
     missing = [index for index, count in enumerate(counts) if count == 0]
     linearity = None

@@ -49,6 +49,8 @@ def main():
     path = folder / "parameters.txt"
     model.write_parameters(model.block_runs(), path, macro.corner())
     modelled = model.Model(folder, path).levels(MODEL_TRIM_CODE, 1, 0.0, np.asarray(levels) * macro.LSB)
+    (macro.run_folder("ramp") / "model.txt").write_text(
+        "".join(f"{level:.4f} {code}\n" for level, code in zip(levels, modelled)))
     expected = ramp.transitions(levels, modelled)
     error, worst = ramp.largest_difference(expected, found)
     print(f"ramp: model T{worst} {expected[worst]:+.2f} LSB against {found[worst]:+.2f} LSB on transistors, "

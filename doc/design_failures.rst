@@ -169,6 +169,16 @@ Logic reset missed in co-simulation
    1 ns did not bring the reset either. The logic alone resets as designed in Icarus. This stays
    open until the logic bench and its reset test exist.
 
+Slice search lost under the boost-plate fault
+   The model's slice runs first sampled the input only through the switches. With one boost
+   capacitor's plate on vssa the positive switch cannot bring hp near tap 31, so the search of
+   slice 31/1 saturated at tt_27C_1v80 in a 128 mV window and again in a 2 V one, and the model
+   bench printed no figure. When a search saturates, the slices are now searched again with their
+   hold nodes also driven through 75 ohm, and the switch's failure reaches the model through its
+   on-resistance and held-error runs. Driving through 75 ohm is not the first choice, because it
+   put slice 31/1 6.5 mV higher than sampling through the switches on the schematic at
+   tt_27C_1v80 (+5.34 against -1.22 mV), since the latch's kick on the hold nodes is then absorbed.
+
 Logic and trim
 --------------
 

@@ -15,7 +15,7 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
-Every figure below comes from transistors with nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 5790ac2, which runs `signoff run signoff/natwakeflash.toml`, except the switch rows, which come from `signoff sim signoff/natwakeflash.toml switch` at each corner on the same commit, and the drawn cells' own rows, which come from `signoff run` of their own configurations. A row left blank at a corner is judged at the corners the specification names. The model rows wait for the model.
+Every figure below comes from transistors with nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 5790ac2, which runs `signoff run signoff/natwakeflash.toml`, except the switch rows, which come from `signoff sim signoff/natwakeflash.toml switch` at each corner on the same commit, and the drawn cells' own rows, which come from `signoff run` of their own configurations. A row left blank at a corner is judged at the corners the specification names. The model rows come from the model bench, whose parameters come from its own block runs on the extracted switches and comparators at each corner.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
@@ -66,6 +66,10 @@ The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS,
 | vddd, vssd | supply | 1.7 to 1.9 V | logic |
 
 The references are 1.25 V and 0.75 V rather than 0.4 V apart, so that the widest trim codes have room for every series resistance at the slow corners.
+
+## Model
+
+The real-number model (`rtl/nwf_model.sv`) tracks each pin through the source and its switch's on-resistance onto the hold capacitance, samples at the aperture, adds the array's held error, and compares with 31 thresholds taken from the ladder taps at the trim code plus the slices' offsets, ahead of `nwf_logic` itself. It reads its parameters from `+model_parameters=FILE` and draws comparator offsets from `+offset_sigma_mv` and `+offset_seed`. The model bench (`benches/model.py`) makes those parameters from short block runs at its corner, trims 16 dies with offsets drawn at 6 mV and prints the lowest SNDR near Nyquist, with SFDR, THD, ENOB, DNL, INL and trim_share, the share of 1000 dies trimmed within 0.5 LSB.
 
 ## Noise, stability and start-up
 
