@@ -40,14 +40,15 @@ def settled_codes(extra):
     measures = macro.transient("settled", levels, reads=reads, extra=extra)
     found = macro.codes(measures, reads)
 
-    # every round must give the same code at each level
+    # A level that sits on a transition may read two neighbouring codes in turn. A wake-up code
+    # must then lie within 1 LSB of both, and a spread over more than one code fails.
     settled = {}
     for level in LEVELS_LSB:
-        codes = [code for cycle, (code, _) in zip(reads, found) if levels[cycle] == level]
-        if len(set(codes)) != 1:
-            raise SystemExit(f"wake: level {level} LSB reads {codes} in the settled reference")
-        settled[level] = codes[0]
-        print(f"wake: level {level:+.1f} LSB settles at code {settled[level]}", flush=True)
+        codes = sorted({code for cycle, (code, _) in zip(reads, found) if levels[cycle] == level})
+        if codes[-1] - codes[0] > 1:
+            raise SystemExit(f"wake: level {level} LSB reads codes {codes} in the settled reference")
+        settled[level] = codes
+        print(f"wake: level {level:+.1f} LSB settles at code {' or '.join(map(str, codes))}", flush=True)
     return settled
 
 
@@ -72,11 +73,11 @@ def main():
 
     # keep each code beside its settled one, for the datasheet's wake-up plot
     (macro.run_folder("wake") / "codes.txt").write_text("".join(
-        f"{(macro.edge(cycle) - PD_FALL) * 1e9:.3f} {level:+.1f} {code} {settled[level]}\n" for cycle, level, code in samples))
+        f"{(macro.edge(cycle) - PD_FALL) * 1e9:.3f} {level:+.1f} {code} {settled[level][0]}\n" for cycle, level, code in samples))
 
     # time each level as if its codes were the only ones checked, then all together
     for level in LEVELS_LSB:
-        own = [(cycle, lev, code if lev == level else settled[lev]) for cycle, lev, code in samples]
+        own = [(cycle, lev, code if lev == level else settled[lev][0]) for cycle, lev, code in samples]
         print(f"wake_{level_name(level)}_ns = {wake_time(own, settled, PD_FALL) * 1e9:.2f}")
     wake_ns = wake_time(samples, settled, PD_FALL) * 1e9
 

@@ -76,11 +76,11 @@ Timing
    * - dout registered
      - next rising edge of clk, so the sample taken at edge n is on dout after edge n + 1
    * - valid after a wake
-     - at the 12th rising edge of clk after pd falls (WAKE_CYCLES = 9)
+     - at the 16th rising edge of clk after pd falls (WAKE_CYCLES = 13)
 
 The logic runs on the clock that the macro's own clock generator gates with pd, so it sees the same
 clock edges as the comparators. Sample dout with a flip-flop on the rising edge of clk; the logic's
-timing closes at 200 MHz with 1.0 ns left for your flip-flop and its wiring.
+timing is constrained at 200 MHz with 1.0 ns left for your flip-flop and its wiring.
 
 Powering down and waking
 ------------------------
@@ -92,7 +92,7 @@ at any point of the clock.
 
 When pd falls, the clock passes at once. The ladder recharges from refp through the trim
 resistors, and the boost capacitors charge on the first track phases. The logic leaves reset two
-clocks after pd falls and raises valid nine clocks later, one clock after the slowest corner's
+clocks after pd falls and raises valid thirteen clocks later, one clock after the slowest corner's
 wake-up. Discard codes while valid is low.
 
 Production trim
@@ -118,3 +118,159 @@ function:
 
 On populations of 1000 ideal-quantiser dies with uneven steps and offsets drawn at 6 mV, every die
 gets a code within one step of its best (tests/test_measure.py).
+
+Performance
+-----------
+
+Transistor figures come from the extracted comparator and bootstrapped switches with the ladder,
+power-down block and clock generator from their schematics, in one whole CI run on a clean clone
+at commit 599478a (``signoff run signoff/natwakeflash.toml``). The wake-up at ss_m20C_1v70 comes
+from ``signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70`` on the next commit, after
+the wake bench learned to handle a level that reads two codes. Model figures come from the
+real-number model with parameters from its own block runs at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C_1v80
+     - ss_m20C_1v70
+     - ss_85C_1v70
+     - ff_85C_1v90
+     - Source
+   * - Comparator offset sigma, 40 runs
+     - at most 6 mV
+     - 4.33 mV
+     - 4.61 mV
+     - 4.82 mV
+     - 4.60 mV
+     - extracted
+   * - Held-sample THD at 95.3 MHz
+     - -40 dBc or better
+     - -47.6 dBc
+     - -40.7 dBc
+     - -44.8 dBc
+     - -60.9 dBc
+     - extracted
+   * - Wake-up
+     - at most 100 ns
+     - 41.3 ns
+     - 71.3 ns
+     - 51.3 ns
+     - 31.3 ns
+     - extracted
+   * - Span error after trim, trim code
+     - within 0.5 LSB
+     - -0.08 LSB, 8
+     - -0.34 LSB, 5
+     - +0.22 LSB, 6
+     - -0.08 LSB, 8
+     - extracted
+   * - Missing codes on a ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - SNDR at 96.9 MHz
+     - at least 26 dB
+     - 31.25 dB
+     -
+     -
+     -
+     - extracted
+   * - Power at 200 MS/s, references included
+     - at most 12 mW
+     - 8.48 mW
+     -
+     -
+     -
+     - extracted
+   * - Power-down current
+     - at most 20 uA
+     -
+     -
+     -
+     - 9.59 uA
+     - extracted
+   * - SNDR at 99.6 MHz after trim, worst of 16 dies at 6 mV offset sigma
+     - at least 26 dB
+     - 26.92 dB
+     - 26.51 dB
+     - 26.70 dB
+     - 26.76 dB
+     - model
+   * - SFDR, same record
+     -
+     - 39.3 dB
+     - 37.4 dB
+     - 38.2 dB
+     - 37.6 dB
+     - model
+   * - ENOB, same record
+     -
+     - 4.18
+     - 4.11
+     - 4.14
+     - 4.15
+     - model
+   * - Largest DNL and INL, code density
+     -
+     - 0.99, 0.92 LSB
+     - 0.99, 0.93 LSB
+     - 0.99, 0.92 LSB
+     - 0.97, 0.95 LSB
+     - model
+   * - Dies within 0.5 LSB of span after trim, of 1000
+     -
+     - 99.1%
+     - 98.9%
+     - 98.9%
+     - 98.6%
+     - model
+   * - Model against transistors, largest transition difference
+     - at most 0.5 LSB
+     - 0.25 LSB
+     - 0.25 LSB
+     - 0.50 LSB
+     - 0.25 LSB
+     - model and extracted
+
+The logic passes its self-checking testbench around the model and its reset test with no failure
+and no unknown output. After the stock OpenROAD flow for sky130hd it meets hold by 0.168 ns at
+ff_n40C_1v95 with no routing violation, and misses setup by 0.102 ns at ss_100C_1v60 with a 5%
+derate.
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+.. image:: model_transitions.png
+
+.. image:: wake_codes.png
+
+The two drawn cells, nwf_comparator (71.95 x 9.40 um) and nwf_bootstrap (51.95 x 50.28 um):
+
+.. image:: nwf_comparator_layout.png
+
+.. image:: nwf_bootstrap_layout.png
+
+The plots are written by ``tools/plot_datasheet.py`` from the records of the CI run named above,
+and the layouts by ``tools/render_layout.py``.
+
+Not met yet
+-----------
+
+* The logic misses setup by 0.102 ns at the slow Liberty corner. An extra register stage, which
+  adds a clock of latency, is the planned fix.
+* The net charge left on a hold node at the aperture is 5.6 to 10.2 fC against the 5 fC budget,
+  because the switches' charge compensation tracks only near the typical corner.
+* The array's kick on the hold nodes is 4.4 to 5.0 mV against the 3 mV design target at the slow
+  and fast corners, and the held-sample THD misses the -46 dBc design target at the slow corners
+  while meeting the -40 dBc limit.
+* The stretch targets are missed: wake-up within 50 ns at the slow corners and a latch time
+  constant of 25 ps (77.5 ps at tt_27C_1v80).
+* Power and power-down current leave out the logic, which runs as RTL in every transistor bench.
+

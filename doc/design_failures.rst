@@ -179,6 +179,16 @@ Slice search lost under the boost-plate fault
    put slice 31/1 6.5 mV higher than sampling through the switches on the schematic at
    tt_27C_1v80 (+5.34 against -1.22 mV), since the latch's kick on the hold nodes is then absorbed.
 
+Wake level on a transition
+   With code 8 centred on the typical corner, the span at code 8 is about 1.6 LSB wide at
+   ss_m20C_1v70, which puts the wake bench's +13.5 and -13.5 LSB levels on transitions. In the CI
+   run at commit 599478a the settled reference read 28 and 29 in turn at +13.5 LSB, and the bench
+   stopped. A level may now settle at two neighbouring codes, and a wake-up code must then lie
+   within 1 LSB of both. At ss_m20C_1v70 the wake-up became 71.3 ns, set by the -13.5 LSB level,
+   so valid, which rose at the 12th clock edge after pd (56.3 ns), came 15 ns before the codes
+   settled. WAKE_CYCLES rose from 9 to 13, and valid now rises at 76.3 ns, 5 ns after the slowest
+   wake-up (signoff sim wake at ss_m20C_1v70).
+
 Logic and trim
 --------------
 
@@ -188,7 +198,11 @@ Half-cycle path from the capture to dout
    correction and the encoder to dout in half a period. Keeping wide OR, majority and stacked
    cells out of synthesis moved it only from -1.19 to -0.66 ns. The majority of three now acts
    on therm ahead of the capture, in the time between the slowest decision and the falling edge,
-   and the flow meets setup by 0.018 ns and hold by 0.168 ns with no routing violation.
+   and the flow met setup by 0.018 ns and hold by 0.168 ns with no routing violation. Raising
+   WAKE_CYCLES from 9 to 13 changed only a counter constant, but the flow then missed setup by
+   0.102 ns on the same path, so the margin left by a half-cycle encoder is within the flow's own
+   scatter. An extra register stage after the capture, with a second clock of latency, is the
+   fix still to be made.
 
 Trim that stopped without a code
    On 1000 ideal-quantiser dies with uneven steps of 0.45 to 0.6 LSB and offsets drawn at 6 mV,

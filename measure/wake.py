@@ -4,20 +4,28 @@
 def wake_cycle(samples, settled, tolerance=1):
     """Return the first sample after which every code lies within `tolerance` of its level's settled code.
 
-    samples holds (cycle, level, code) in cycle order; settled maps each level to its settled code.
+    samples holds (cycle, level, code) in cycle order; settled maps each level to its settled code,
+    or to the codes a level sitting on a transition reads in turn, which may differ by one at most.
+    A sample then counts as settled only within `tolerance` of every one of them.
     """
     if not samples:
         raise ValueError("no samples")
     cycles = [cycle for cycle, _, _ in samples]
     if cycles != sorted(cycles) or len(set(cycles)) != len(cycles):
         raise ValueError("the samples must be in rising cycle order, one a cycle")
+    references = {}
+    for level, codes in settled.items():
+        codes = sorted(set(codes)) if isinstance(codes, (list, tuple, set, frozenset)) else [codes]
+        if not codes or codes[-1] - codes[0] > 1:
+            raise ValueError(f"level {level} settles at codes {codes}, more than one code apart")
+        references[level] = codes
     last_wrong = None
     for cycle, level, code in samples:
-        if level not in settled:
+        if level not in references:
             raise ValueError(f"level {level} has no settled code")
         if not 0 <= code <= 31 or code != int(code):
             raise ValueError(f"code {code} is not an integer from 0 to 31")
-        if abs(code - settled[level]) > tolerance:
+        if any(abs(code - reference) > tolerance for reference in references[level]):
             last_wrong = cycle
     if last_wrong == cycles[-1]:
         raise ValueError("the last sample is still wrong, so the record ends before the wake-up")

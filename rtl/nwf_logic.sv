@@ -2,10 +2,10 @@
 `timescale 1ps / 1ps
 
 // valid rises at the (WAKE_CYCLES + 3)th rising clk edge after pd falls, one edge after the
-// slowest corners' wake-up in the wake bench (the 11th edge at ss_m20C_1v70 and ss_85C_1v70,
-// on the schematic)
+// slowest corner's wake-up in the wake bench (the 15th edge at ss_m20C_1v70, extracted
+// comparators and switches)
 module nwf_logic #(
-    parameter int WAKE_CYCLES = 9
+    parameter int WAKE_CYCLES = 13
 ) (
     input  logic        clk,
     input  logic        pd,

@@ -291,6 +291,15 @@ class Wake(unittest.TestCase):
         self.assertEqual(wake.wake_cycle([(0, 1, 11), (1, 1, 10)], {1: 10}), 0)
         self.assertEqual(wake.wake_cycle([(0, 1, 12), (1, 1, 10)], {1: 10}), 1)
 
+    def test_level_on_a_transition(self):
+        print("wake: a level that settles at 10 or 11 takes codes 10 and 11 as settled and 9 or 12 as not",
+              flush=True)
+        self.assertEqual(wake.wake_cycle([(0, 1, 11), (1, 1, 10)], {1: [10, 11]}), 0)
+        self.assertEqual(wake.wake_cycle([(0, 1, 12), (1, 1, 10)], {1: [11, 10]}), 1)
+        self.assertEqual(wake.wake_cycle([(0, 1, 9), (1, 1, 11)], {1: [10, 11]}), 1)
+        with self.assertRaises(ValueError):
+            wake.wake_cycle([(0, 1, 10), (1, 1, 10)], {1: [9, 11]})
+
     def test_bad_records_fail(self):
         print("wake: empty, unordered, unsettled and unknown-level records fail", flush=True)
         with self.assertRaises(ValueError):

@@ -90,10 +90,12 @@ def plot_transitions(spec, out):
     save(figure, out, spec / "ramp")
 
 
-def plot_wake(spec, out):
+def plot_wake(spec, out, extra=()):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    folders = {corner: spec for corner in CORNERS}
+    folders.update({corner: Path(folder) for corner, folder in extra})
     for corner in CORNERS:
-        table = records.read_table(one(spec, f"wake/{corner}/wake/codes.txt"), 4)
+        table = records.read_table(one(folders[corner], f"wake/{corner}/wake/codes.txt"), 4)
         axis.plot(table[:, 0], table[:, 2] - table[:, 3], marker=".", label=corner)
     axis.axhspan(-1, 1, color="0.85")
     axis.set_xlabel("time after pd falls (ns)")
@@ -109,13 +111,15 @@ def main():
     parser.add_argument("spec", type=Path, help="a sign-off run's spec folder, such as build/signoff/natwakeflash/spec")
     parser.add_argument("--worst", default="ss_m20C_1v70", help="corner of the model's spectrum and linearity")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--wake-from", nargs=2, action="append", default=[], metavar=("CORNER", "SPEC"),
+                        help="take one corner's wake-up from another run's spec folder")
     args = parser.parse_args()
 
     # draw each plot from the run's own records
     plot_spectrum(args.spec, args.worst, args.out / "model_spectrum.png")
     plot_linearity(args.spec, args.worst, args.out / "model_linearity.png")
     plot_transitions(args.spec, args.out / "model_transitions.png")
-    plot_wake(args.spec, args.out / "wake_codes.png")
+    plot_wake(args.spec, args.out / "wake_codes.png", args.wake_from)
 
 
 if __name__ == "__main__":

@@ -15,40 +15,47 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
-Every figure below comes from transistors with nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 5790ac2, which runs `signoff run signoff/natwakeflash.toml`, except the switch rows, which come from `signoff sim signoff/natwakeflash.toml switch` at each corner on the same commit, and the drawn cells' own rows, which come from `signoff run` of their own configurations. A row left blank at a corner is judged at the corners the specification names. The model rows come from the model bench, whose parameters come from its own block runs on the extracted switches and comparators at each corner.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 5.41 mV | 5.36 mV | 6.50 mV, missed | 6.21 mV, missed |
-| held_thd (thd.thd_dbc) | -40 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
-| wake_up (wake.wake_ns) | at most 100 ns | 31.3 ns | 51.3 ns | 51.3 ns | 26.3 ns |
-| span_error (span.span_error_lsb), trim code | within 0.5 LSB | +0.11 LSB, code 7 | -0.13 LSB, code 4 | -0.12 LSB, code 4 | +0.12 LSB, code 7 |
+| offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 4.33 mV | 4.61 mV | 4.82 mV | 4.60 mV |
+| held_thd (thd.thd_dbc) | -40 dBc or better | -47.6 dBc | -40.7 dBc | -44.8 dBc | -60.9 dBc |
+| wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 71.3 ns | 51.3 ns | 31.3 ns |
+| span_error (span.span_error_lsb), trim code | within 0.5 LSB | -0.08 LSB, code 8 | -0.34 LSB, code 5 | +0.22 LSB, code 6 | -0.08 LSB, code 8 |
 | missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
-| power (sine.power_mw) | at most 12 mW | 8.34 mW | | | |
-| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.46 uA |
-| sndr_typical (sine.sndr_db) | at least 26 dB | 31.58 dB | | | |
-| wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 31.3 ns | 51.3 ns, missed | 51.3 ns, missed | 26.3 ns |
-| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 53.9 ps as judged, 54.0 ps mean of the 40 samples (49.0 to 60.8 ps), missed | | | |
+| power (sine.power_mw) | at most 12 mW | 8.48 mW | | | |
+| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.59 uA |
+| sndr_typical (sine.sndr_db) | at least 26 dB | 31.25 dB | | | |
+| sndr_model (model.sndr_db, model, lowest of 16 dies) | at least 26 dB | 26.92 dB | 26.51 dB | 26.70 dB | 26.76 dB |
+| model_agreement (ramp.model_error_lsb) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.50 LSB | 0.25 LSB |
+| logic_failures (logic.failures, Icarus) | 0 | 0 | | | |
+| logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | |
+| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | -0.102 ns at ss_100C_1v60, missed (+0.018 ns in the CI run, with WAKE_CYCLES = 9) | | | |
+| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.168 ns at ff_n40C_1v95 | | | |
+| flow_route (flow.route_violations) | 0 | 0 | | | |
+| wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 41.3 ns | 71.3 ns, missed | 51.3 ns, missed | 31.3 ns |
+| latch_tau (slice.tau_ps, stretch) | at most 25 ps | 77.5 ps, missed | | | |
 
 The project's own rows hold the plan's budgets and the design targets of its reviews:
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| valid_time (wake.valid_ns) | at most 100 ns | 56.3 ns | 56.3 ns | 56.3 ns | 56.3 ns |
-| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 25.0 ns | 5.0 ns | 5.0 ns | 30.0 ns |
-| switch_stress (switch.vstress_v) | at most 1.95 V | 1.911 V | 1.841 V | 1.798 V | 1.948 V |
-| switch_charge (switch.qnet_fc) | at most 5 fC | 7.35 fC, missed | 10.37 fC, missed | 17.76 fC, missed | 5.34 fC, missed |
-| kick (thd.kick_mv), design target | at most 3 mV | 3.64 mV | 5.63 mV | 5.92 mV | 4.78 mV |
-| held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -48.7 dBc | -41.0 dBc | -44.3 dBc | -58.7 dBc |
-| held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -48.8 dBc | -41.3 dBc | -44.1 dBc | -58.7 dBc |
+| valid_time (wake.valid_ns) | at most 100 ns | 56.3 ns | 76.3 ns | 56.3 ns | 56.3 ns |
+| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 15.0 ns | 5.0 ns | 5.0 ns | 25.0 ns |
+| switch_stress (switch.vstress_v) | at most 1.95 V | 1.912 V | 1.838 V | 1.809 V | 1.948 V |
+| switch_charge (switch.qnet_fc) | at most 5 fC | 7.24 fC, missed | 8.09 fC, missed | 10.21 fC, missed | 5.55 fC, missed |
+| kick (thd.kick_mv), design target | at most 3 mV | 2.85 mV | 4.94 mV, missed | 5.01 mV, missed | 4.45 mV, missed |
+| held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -47.6 dBc | -40.7 dBc, missed | -44.8 dBc, missed | -60.9 dBc |
+| held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -47.7 dBc | -41.1 dBc, missed | -44.7 dBc, missed | -60.5 dBc |
 
-The power and power-down current leave out the logic, which runs as RTL. valid rises nine clocks after the logic's reset releases, one clock after the slowest wake-up. The offset sigma was 3.6 to 4.0 mV in the earlier slice bench, which took its taps from ideal sources, and is 5.4 to 6.5 mV in the present one, which drives the slice from the ladder and loads it with the array's preamps. The cause is not found yet (see the design failures). The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+The valid rows at tt_27C_1v80, ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later at every corner. The power and power-down current leave out the logic, which runs as RTL. The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS, and one row on the cell alone at tt_27C_1v80 and the two extremes):
 
 | cell | size | row | tt_27C_1v80 | ss_m20C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| nwf_comparator | 69.96 x 9.40 um | decision at 0.1 LSB, at most 1.5 ns | 0.828 ns | 1.086 ns | 0.716 ns |
+| nwf_comparator | 71.95 x 9.40 um | decision at 0.1 LSB, at most 1.5 ns | 0.912 ns | 1.181 ns | 0.814 ns |
 | nwf_bootstrap | 51.95 x 50.28 um | on-resistance, at most 25 ohm | 21.03 ohm | 22.88 ohm | 22.75 ohm |
 
 ## Ports
@@ -61,7 +68,7 @@ The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS,
 | pd | input | CMOS, asynchronous | power-down while high, also resets the logic |
 | trim[3:0] | input | CMOS, static | span trim code, set in production |
 | dout[4:0] | output | CMOS | offset-binary code, registered on the rising edge of clk, one cycle of latency |
-| valid | output | CMOS | high a fixed number of clocks after a wake |
+| valid | output | CMOS | high a fixed number of clocks after a wake (the 16th rising edge of clk after pd falls) |
 | vdda, vssa | supply | 1.7 to 1.9 V | analog blocks and clock drivers |
 | vddd, vssd | supply | 1.7 to 1.9 V | logic |
 
