@@ -122,9 +122,13 @@ First review
      - serious
      - The logic runs as RTL through d_cosim with xtrtol = 7, the ramp steps 0.25 LSB a sample, the
        wake bench times the wake-up against a short settled reference, the span's final T1 and T31
-       come from one search inside a transient, and the model will use short block runs. CI still
-       needs about 60 minutes on 8 cores and about 400 core-minutes, against 30 minutes and 200
-       core-minutes, so this stays open.
+       come from one search inside a transient, and the model uses short block runs. The last whole
+       CI took about 88 minutes on 8 cores and 423 core-minutes (commit 599478a). About 500
+       whole-circuit cycles a corner at about 7.7 s a cycle, and about 65 s of subcircuit expansion
+       a run, set a floor of about 270 core-minutes before the slice runs. Looser solver settings
+       moved the held samples by 5.8 to 6.4 mV against a reltol = 1e-4 reference (1.4 mV at the CI
+       settings), so they were not taken. The budgets are out of reach with the specification's
+       records and stay open.
      - The CI log, which prints each bench's time from ngspice's own elapsed time and the total
        simulated core-minutes.
 
