@@ -318,3 +318,9 @@ tt_27C_1v80 is also the slowest corner to simulate: a 10-cycle run without the l
 accepted timepoints there against 1777, 1674 and 1526 at ff_85C_1v90, ss_m20C_1v70 and ss_85C_1v70.
 The valid_ns of this table is from WAKE_CYCLES = 10, before it was set to 9. The THD moves by about
 1 dB and the span error by 0.06 LSB, which sets how much margin those rows need.
+
+The held samples of a ten-sample segment of the thd bench at tt_27C_1v80 (extracted comparator and
+switch, run outside CI at commit 44cf838) lie within 1.4 mV of the same segment at
+reltol = 1e-4. Looser settings were tried for run time on the same segment: chgtol = 1e-13 moved
+them by up to 6.4 mV and reltol = 2e-3 by up to 5.8 mV, so the CI settings stay.
+
