@@ -239,9 +239,9 @@ real-number model with parameters from its own block runs at each corner.
      - model and extracted
 
 The logic passes its self-checking testbench around the model and its reset test with no failure
-and no unknown output. After the stock OpenROAD flow for sky130hd it meets hold by 0.168 ns at
-ff_n40C_1v95 with no routing violation, and misses setup by 0.102 ns at ss_100C_1v60 with a 5%
-derate.
+and no unknown output. After the stock OpenROAD flow for sky130hd (``python3 benches/flow.py``) it
+meets setup by 0.079 ns at ss_100C_1v60 and hold by 0.104 ns at ff_n40C_1v95, with a 5% derate and
+no routing violation.
 
 .. image:: model_spectrum.png
 
@@ -263,8 +263,6 @@ and the layouts by ``tools/render_layout.py``.
 Not met yet
 -----------
 
-* The logic misses setup by 0.102 ns at the slow Liberty corner. An extra register stage, which
-  adds a clock of latency, is the planned fix.
 * The net charge left on a hold node at the aperture is 5.6 to 10.2 fC against the 5 fC budget,
   because the switches' charge compensation tracks only near the typical corner.
 * The array's kick on the hold nodes is 4.4 to 5.0 mV against the 3 mV design target at the slow

@@ -200,9 +200,11 @@ Half-cycle path from the capture to dout
    on therm ahead of the capture, in the time between the slowest decision and the falling edge,
    and the flow met setup by 0.018 ns and hold by 0.168 ns with no routing violation. Raising
    WAKE_CYCLES from 9 to 13 changed only a counter constant, but the flow then missed setup by
-   0.102 ns on the same path, so the margin left by a half-cycle encoder is within the flow's own
-   scatter. An extra register stage after the capture, with a second clock of latency, is the
-   fix still to be made.
+   0.102 ns on the same path, so the margin left by a half-cycle encoder was within the flow's
+   own scatter. The top of the corrected thermometer is now also found ahead of the capture, so
+   only the encoder's OR trees sit in the half cycle, and the flow meets setup by 0.079 ns and
+   hold by 0.104 ns (benches/flow.py). The margin is still small; an extra register stage with a
+   second clock of latency, which the plan allows, would give a whole cycle.
 
 Trim that stopped without a code
    On 1000 ideal-quantiser dies with uneven steps of 0.45 to 0.6 LSB and offsets drawn at 6 mV,

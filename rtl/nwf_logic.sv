@@ -16,7 +16,7 @@ module nwf_logic #(
 
     logic [1:0]  reset_sync;
     logic        reset;
-    logic [31:1] corrected;
+    logic [31:1] top;
     logic [4:0]  code;
     logic [4:0]  wake_count;
 
@@ -38,20 +38,25 @@ module nwf_logic #(
         end
     end
 
-    // capture the corrected comparators mid-cycle, while the SR latches hold
+    // Find the top of the corrected thermometer before the capture too, so that only the
+    // encoder's OR trees sit in the half cycle from the falling edge to dout.
+    logic [31:1] edges;
+    always_comb begin
+        for (int k = 1; k <= 31; k++)
+            edges[k] = majority[k] & ((k == 31) ? 1'b1 : ~majority[k + 1]);
+    end
+
+    // capture mid-cycle, while the SR latches hold
     always_ff @(negedge clk or posedge reset) begin
-        if (reset) corrected <= '0;
-        else       corrected <= majority;
+        if (reset) top <= '0;
+        else       top <= edges;
     end
 
     // encode the top of the thermometer as offset binary
     always_comb begin
         code = '0;
-        for (int k = 1; k <= 31; k++) begin
-            logic edge_here;
-            edge_here = corrected[k] & ((k == 31) ? 1'b1 : ~corrected[k + 1]);
-            if (edge_here) code = code | 5'(k);
-        end
+        for (int k = 1; k <= 31; k++)
+            if (top[k]) code = code | 5'(k);
     end
 
     // register the code and count clocks since the wake

@@ -15,7 +15,7 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
-Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow; the flow rows are from `python3 benches/flow.py` on the final logic, after the CI run. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ Every transistor figure below comes from nwf_comparator and nwf_bootstrap simula
 | model_agreement (ramp.model_error_lsb) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.50 LSB | 0.25 LSB |
 | logic_failures (logic.failures, Icarus) | 0 | 0 | | | |
 | logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | |
-| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | -0.102 ns at ss_100C_1v60, missed (+0.018 ns in the CI run, with WAKE_CYCLES = 9) | | | |
-| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.168 ns at ff_n40C_1v95 | | | |
+| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.079 ns at ss_100C_1v60 (0.018 ns in the CI run, before the encoder's first stage moved ahead of the capture) | | | |
+| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.104 ns at ff_n40C_1v95 (0.168 ns in the CI run) | | | |
 | flow_route (flow.route_violations) | 0 | 0 | | | |
 | wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 41.3 ns | 71.3 ns, missed | 51.3 ns, missed | 31.3 ns |
 | latch_tau (slice.tau_ps, stretch) | at most 25 ps | 77.5 ps, missed | | | |
