@@ -15,6 +15,8 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 ## Results
 
+The user guide, with ports, timing, power-down, the production trim and the main curves, is `doc/datasheet.rst`.
+
 Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow; the flow rows are from `python3 benches/flow.py` on the final logic, after the CI run. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
@@ -119,4 +121,4 @@ Run the tests:
 | layout/ | the gdstk scripts of the drawn cells |
 | tools/ | sizing tables and scripts, and helpers for running decks outside sign-off |
 | tests/ | tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review, the design failures, the crossed corners and the layout pictures |
+| doc/ | the datasheet and its plots, the design review, the design failures, the crossed corners and the layout pictures |
