@@ -43,15 +43,15 @@ The project's own rows hold the plan's budgets and the design targets of its rev
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| valid_time (wake.valid_ns) | at most 100 ns | 56.3 ns | 76.3 ns | 56.3 ns | 56.3 ns |
-| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 15.0 ns | 5.0 ns | 5.0 ns | 25.0 ns |
+| valid_time (wake.valid_ns) | at most 100 ns | 76.3 ns | 76.3 ns | 56.3 ns (WAKE_CYCLES = 9) | 56.3 ns (WAKE_CYCLES = 9) |
+| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 35.0 ns | 5.0 ns | 5.0 ns (WAKE_CYCLES = 9) | 25.0 ns (WAKE_CYCLES = 9) |
 | switch_stress (switch.vstress_v) | at most 1.95 V | 1.912 V | 1.838 V | 1.809 V | 1.948 V |
 | switch_charge (switch.qnet_fc) | at most 5 fC | 7.24 fC, missed | 8.09 fC, missed | 10.21 fC, missed | 5.55 fC, missed |
 | kick (thd.kick_mv), design target | at most 3 mV | 2.85 mV | 4.94 mV, missed | 5.01 mV, missed | 4.45 mV, missed |
 | held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -47.6 dBc | -40.7 dBc, missed | -44.8 dBc, missed | -60.9 dBc |
 | held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -47.7 dBc | -41.1 dBc, missed | -44.7 dBc, missed | -60.5 dBc |
 
-The valid rows at tt_27C_1v80, ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later at every corner. The power and power-down current leave out the logic, which runs as RTL. The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+The valid rows at ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later. Those at tt_27C_1v80 and ss_m20C_1v70 come from `signoff sim signoff/natwakeflash.toml wake` at each corner with WAKE_CYCLES = 13 on the final logic. The power and power-down current leave out the logic, which runs as RTL. The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS, and one row on the cell alone at tt_27C_1v80 and the two extremes):
 
