@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 
 .PHONY: all rtl cells layout tables levels sizes test typical signoff pending clean wake-check noise logic flow logic-netlist
 
-all: rtl cells layout tables
+all: rtl cells layout tables logic-netlist
 
 # clock buffers of the kit that the benches put ahead of clk, copied out at build time
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -48,10 +48,10 @@ sizes: tables
 test: rtl cells
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-typical: rtl cells
+typical: rtl cells logic-netlist
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 
-signoff: rtl cells layout
+signoff: rtl cells layout logic-netlist
 	signoff run $(CONFIG)
 
 # preamp noise estimate at every corner, printed and not judged

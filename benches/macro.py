@@ -17,6 +17,8 @@ LEAVES = ("nwf_bootstrap", "nwf_comparator", "nwf_ladder", "nwf_powerdown", "nwf
 LEVELS = ("nwf_array", "nwf_core", "natwakeflash")
 CLOCK_BUFFER = ROOT / "build" / "stdcells" / "clkbuf_4.spice"
 LOGIC = ROOT / "build" / "rtl" / "nwf_logic.vvp"
+# the macro with its logic as kit cells, both written by tools/logic_netlist.py
+GATES = (ROOT / "build" / "logic" / "nwf_logic.spice", ROOT / "build" / "logic" / "natwakeflash.spice")
 INPUT_DELAY = 1.5e-9
 INPUT_EDGE = 100e-12
 READ_DELAY = 7.5e-9
@@ -68,10 +70,16 @@ def run_folder(name):
     return folder
 
 
-def circuit(logic=True):
-    """Return the models, the leaf cells and the levels above them, with or without the logic."""
-    if logic and not LOGIC.exists():
+def circuit(logic=True, gates=False):
+    """Return the models, the leaf cells and the levels above them, with or without the logic.
+
+    With gates, the logic is the synthesised netlist of kit cells in place of its RTL.
+    """
+    if logic and not gates and not LOGIC.exists():
         raise FileNotFoundError(f"{LOGIC} is missing: run make rtl")
+    for path in GATES if gates else ():
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing: run make logic-netlist")
     if "SIGNOFF_HEADER" in os.environ:
         text = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     else:
@@ -79,8 +87,11 @@ def circuit(logic=True):
     if not CLOCK_BUFFER.exists():
         raise FileNotFoundError(f"{CLOCK_BUFFER} is missing: run make cells")
     text += CLOCK_BUFFER.read_text() + "\n"
-    for name in LEVELS if logic else LEVELS[:-1]:
-        text += (ROOT / "spice" / f"{name}.spice").read_text().replace("$ROOT", str(ROOT)) + "\n"
+    levels = [ROOT / "spice" / f"{name}.spice" for name in (LEVELS if logic else LEVELS[:-1])]
+    if gates:
+        levels = levels[:-1] + list(GATES)
+    for path in levels:
+        text += path.read_text().replace("$ROOT", str(ROOT)) + "\n"
     text += (ROOT / "benches" / "sources.inc").read_text() + "\n"
     if logic:
         text += (ROOT / "benches" / "macro.inc").read_text() + "\n"
@@ -118,17 +129,18 @@ def pwl(name, node, points):
 
 
 def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra="",
-              logic=True, inputs=None, measure=()):
+              logic=True, inputs=None, measure=(), gates=False):
     """Run one transient of the whole macro and return the printed measures.
 
     levels_lsb gives the differential input of each sample; reads lists the samples whose
     output code is read one cycle later. pd_points, if given, is the PWL of the pd pin. Without
     the logic, the comparators' outputs are read instead, in the same cycle at the capture edge.
     inputs, if given, are source lines for inp_source and inn_source in place of the levels.
+    With gates, the logic runs as its netlist of kit cells.
     """
     cycles = len(levels_lsb) + 1 if cycles is None else cycles
     reads = range(len(levels_lsb)) if reads is None else reads
-    deck = "natwakeflash macro transient\n" + circuit(logic)
+    deck = "natwakeflash macro transient\n" + circuit(logic, gates)
     deck += f".param trim_code={trim_code}\n"
     if inputs is None:
         positive, negative = staircase(levels_lsb)
@@ -138,7 +150,7 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
     deck += extra
     stop = edge(cycles) + 1e-9
 
-    lines = [".control"] + solver(logic) + reading(reads, logic, save, stop) + list(measure)
+    lines = [".control"] + solver(logic and not gates) + reading(reads, logic, save, stop) + list(measure)
     lines += [".endc", ".end", ""]
     deck += "\n".join(lines)
 

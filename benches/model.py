@@ -551,14 +551,13 @@ def main():
             log(f"model: the trim failed on seed {seed} ({reason}), which keeps code {code}")
         codes = model.sine(code, seed, SIGMA_MV, SINE_AMPLITUDE, SINE_BIN, SINE_LENGTH)
         result = spectrum.analyse(codes, SINE_BIN, length=SINE_LENGTH)
-        results.append((result["sndr_db"], seed, code, result))
+        results.append((result["sndr_db"], seed, code, result, codes))
         log(f"model: seed {seed} at code {code}, SNDR {result['sndr_db']:.2f} dB, "
             f"SFDR {result['sfdr_db']:.2f} dB, THD {result['thd_dbc']:.2f} dBc")
-    sndr, seed, code, worst = min(results, key=lambda entry: entry[0])
+    sndr, seed, code, worst, worst_codes = min(results, key=lambda entry: entry[0])
     log(f"model: lowest SNDR on seed {seed} at code {code}")
 
     # keep the worst die's record for the datasheet
-    worst_codes = model.sine(code, seed, SIGMA_MV, SINE_AMPLITUDE, SINE_BIN, SINE_LENGTH)
     (folder / "sine_worst.txt").write_text("".join(f"{value}\n" for value in worst_codes))
 
     # code density of an overdriven sine on that die; a record that misses an end code has no DNL

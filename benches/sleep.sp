@@ -6,7 +6,9 @@ natwakeflash power-down current
 .include spice/nwf_clkgen.spice
 .include spice/nwf_array.spice
 .include spice/nwf_core.spice
-.include spice/natwakeflash.spice
+* the macro with its logic as kit cells, written by tools/logic_netlist.py (make logic-netlist)
+.include build/logic/natwakeflash.spice
+.include build/logic/nwf_logic.spice
 .include build/stdcells/clkbuf_4.spice
 .include benches/sources.inc
 .include benches/macro.inc
@@ -27,17 +29,21 @@ vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise+100p} {vdd})
 bsupply supply_current 0 v=-(i(vdda)+i(vddd))
 breference reference_current 0 v=abs(i(vrefp))+abs(i(vrefn))
 
-.tran 100p {window_stop+1n}
+* Steps up to 1 ns: asleep, only the host's clock edges need short steps. At ff_85C_1v90 this
+* gave 9.651 uA in 3238 timepoints, against 9.618 uA with steps of at most 100 ps (5414) and
+* 9.627 uA with that and reltol = 1e-4 (8421).
+.tran 100p {window_stop+1n} 0 1n
 .meas tran window_start_ns param='1e9*window_start'
 .meas tran supply_a avg v(supply_current) from={window_start} to={window_stop}
 .meas tran reference_a avg v(reference_current) from={window_start} to={window_stop}
 .meas tran pd_current_ua param='1e6*(supply_a+reference_a)'
+* the logic's own leakage, part of supply_a
+.meas tran logic_a avg i(vddd) from={window_start} to={window_stop}
+.meas tran logic_ua param='-1e6*logic_a'
 
 .option klu
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 for the logic's XSPICE devices, which costs 2.5 times the timepoints
-set xtrtol=7
 .endc
 .end

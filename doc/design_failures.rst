@@ -189,6 +189,19 @@ Wake level on a transition
    settled. WAKE_CYCLES rose from 9 to 13, and valid now rises at 76.3 ns, 5 ns after the slowest
    wake-up (signoff sim wake at ss_m20C_1v70).
 
+Logic as kit cells over the run budget
+   The synthesised logic is about 2200 kit transistors, twice the analog macro's. With it in
+   place of the RTL a cycle of the sine record cost about 29 s at tt_27C_1v80 against about 11 s,
+   so the 64-code record in one run would take over 30 minutes, and the sleep deck took 12.3
+   minutes at ff_85C_1v90 with other runs sharing the machine (signoff sim on a trial
+   configuration). ngspice's device bypass (.option bypass=1) cut the time by about a fifth but
+   moved pd_current_ua from 9.651 to 10.224 uA, so it was not taken. The sine bench now runs the
+   record as six runs of 10 or 11 codes, each after its own four warm-up cycles, which with the
+   RTL gave the same SNDR as one run (31.251 dB) and power within 0.01% (8.4811 against
+   8.4803 mW). The sleep deck lets the step grow to 1 ns, because asleep only the host's clock
+   edges need short steps: 3238 timepoints against 5414, and 9.651 uA against 9.618 uA with
+   steps of at most 100 ps and 9.627 uA with reltol = 1e-4 as well.
+
 Logic and trim
 --------------
 

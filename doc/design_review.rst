@@ -120,10 +120,13 @@ First review
      - With the logic as kit transistors the whole circuit costs about 7 s a cycle, and CI would need
        about 305 CPU-minutes.
      - serious
-     - The logic runs as RTL through d_cosim with xtrtol = 7, the ramp steps 0.25 LSB a sample, the
-       wake bench times the wake-up against a short settled reference, the span's final T1 and T31
-       come from one search inside a transient, and the model uses short block runs. The last whole
-       CI took about 88 minutes on 8 cores and 423 core-minutes (commit 599478a). About 500
+     - The logic runs as RTL through d_cosim with xtrtol = 7 in every bench but sine and sleep,
+       where it runs as kit cells (the sine record as six runs, the sleep deck with steps up to
+       1 ns), the ramp steps 0.25 LSB a sample, the wake bench times the wake-up against a short
+       settled reference, the span's final T1 and T31 come from one search inside a transient, and
+       the model uses short block runs. The whole CI at commit 599478a, with the logic as RTL
+       everywhere, took about 88 minutes on 8 cores and 423 core-minutes; the logic as kit cells
+       adds about 40 core-minutes to the sine bench and 4 to the sleep deck. About 500
        whole-circuit cycles a corner at about 7.7 s a cycle, and about 65 s of subcircuit expansion
        a run, set a floor of about 270 core-minutes before the slice runs. Looser solver settings
        moved the held samples by 5.8 to 6.4 mV against a reltol = 1e-4 reference (1.4 mV at the CI
