@@ -88,7 +88,8 @@ Powering down and waking
 While pd is high the macro blocks clk at its first gate, so no internal node toggles even with your
 clock running. The switches are off, the StrongARMs rest in reset, the logic is held in reset, and
 the ladder's top end is open, so every tap drains to refn. pd is asynchronous and may rise or fall
-at any point of the clock.
+at any point of the clock. Asleep at ff_85C_1v90 the macro draws 9.65 uA from its supplies and
+references once the ladder has drained, 0.026 uA of it the logic's leakage on vddd.
 
 When pd falls, the clock passes at once. The ladder recharges from refp through the trim
 resistors, and the boost capacitors charge on the first track phases. The logic leaves reset two
@@ -126,7 +127,9 @@ Transistor figures come from the extracted comparator and bootstrapped switches 
 power-down block and clock generator from their schematics, in one whole CI run on a clean clone
 at commit 599478a (``signoff run signoff/natwakeflash.toml``). The wake-up at ss_m20C_1v70 comes
 from ``signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70`` on the next commit, after
-the wake bench learned to handle a level that reads two codes. Model figures come from the
+the wake bench learned to handle a level that reads two codes. SNDR and power at tt_27C_1v80 and
+the power-down current at ff_85C_1v90 run the logic as kit cells, its synthesised netlist, and come
+from ``signoff sim`` of the sine and sleep benches at commit e66a833. Model figures come from the
 real-number model with parameters from its own block runs at each corner.
 
 .. list-table::
@@ -176,14 +179,14 @@ real-number model with parameters from its own block runs at each corner.
      - extracted
    * - SNDR at 96.9 MHz
      - at least 26 dB
-     - 31.25 dB
+     - 31.63 dB
      -
      -
      -
      - extracted
-   * - Power at 200 MS/s, references included
+   * - Power at 200 MS/s, references and logic included
      - at most 12 mW
-     - 8.48 mW
+     - 8.84 mW
      -
      -
      -
@@ -193,7 +196,7 @@ real-number model with parameters from its own block runs at each corner.
      -
      -
      -
-     - 9.59 uA
+     - 9.65 uA
      - extracted
    * - SNDR at 99.6 MHz after trim, worst of 16 dies at 6 mV offset sigma
      - at least 26 dB
@@ -270,5 +273,7 @@ Not met yet
   while meeting the -40 dBc limit.
 * The stretch targets are missed: wake-up within 50 ns at the slow corners and a latch time
   constant of 25 ps (77.5 ps at tt_27C_1v80).
-* Power and power-down current leave out the logic, which runs as RTL in every transistor bench.
+* Power is 8.84 mW against the 8 mW design target (the 12 mW limit is met), because the clock
+  generator's drivers, sized for 60 ps edges at the slow corners, draw about 1 mW more than their
+  budget.
 

@@ -42,6 +42,18 @@ A finger the model rejects
    A 3 um finger at L = 0.15 um gave "Pclm not positive" in BSIM4 at ff_85C_1v90. The device was
    drawn as 8 um in two fingers instead.
 
+Clock generator over its power budget
+   The plan gives the clock drivers and the bootstrap 1.5 mW at tt_27C_1v80. In its unit bench
+   (benches/clkgen_unit.sp, schematic, bootstrap on its own supply) the clock generator alone draws
+   1371 uA, 2.47 mW. Runs with the loads taken away one at a time gave 193 uA for the 0.5 pF on lat
+   and 227 uA for the 0.6 pF on pre, close to C*V*f, and 936 uA with no load at all: the driver
+   chains' own gate and drain capacitance and the delay lines take more than the whole budget. The
+   chains are sized for the 60 ps edge budget at every load, and the slowest edge already takes
+   59.4 ps at ss_85C_1v70 (56.5 ps at ss_m20C_1v70), so a smaller driver misses the edge budget.
+   No resizing was tried for that reason; the budget stays open. With the logic as kit cells the
+   macro draws 8.84 mW against the 8 mW design target and the 12 mW limit, and the clock
+   generator's 0.97 mW over its budget is more than the whole excess.
+
 Comparator
 ----------
 

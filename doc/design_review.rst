@@ -327,3 +327,13 @@ switch, run outside CI at commit 44cf838) lie within 1.4 mV of the same segment 
 reltol = 1e-4. Looser settings were tried for run time on the same segment: chgtol = 1e-13 moved
 them by up to 6.4 mV and reltol = 2e-3 by up to 5.8 mV, so the CI settings stay.
 
+The sine and sleep benches run the logic as kit cells, with no XSPICE device, so ngspice keeps its
+usual trtol = 7 there. The sleep deck lets the step grow to 1 ns: at ff_85C_1v90 (extracted
+comparator and switch) it gave 9.651 uA, against 9.618 uA with steps of at most 100 ps and
+9.627 uA with reltol = 1e-4 as well. The sine bench splits its record into runs that each start
+with four warm-up cycles. With the logic as RTL, four such runs gave the same 64 codes and SNDR as
+the single run of the CI at commit 599478a (31.251 dB) and power within 0.01% (8.4811 against
+8.4803 mW); with the logic as kit cells, four and six runs gave the same codes (31.628 dB) and
+power within 0.1% (8.8330 and 8.8423 mW). Against the RTL, the kit cells changed two of the 64
+codes by one, in both splits. All of these were signoff sim runs on trial configurations
+outside CI, the sine runs at tt_27C_1v80 and the sleep runs at ff_85C_1v90.

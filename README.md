@@ -17,7 +17,7 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 The user guide, with ports, timing, power-down, the production trim and the main curves, is `doc/datasheet.rst`.
 
-Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow; the flow rows are from `python3 benches/flow.py` on the final logic, after the CI run. A row left blank at a corner is judged at the corners the specification names.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow; the flow rows are from `python3 benches/flow.py` on the final logic, after the CI run. The sine and sleep rows run the logic as kit cells (its synthesised netlist), and come from `signoff sim` of those two benches at commit e66a833, after the CI run. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
@@ -26,9 +26,9 @@ Every transistor figure below comes from nwf_comparator and nwf_bootstrap simula
 | wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 71.3 ns | 51.3 ns | 31.3 ns |
 | span_error (span.span_error_lsb), trim code | within 0.5 LSB | -0.08 LSB, code 8 | -0.34 LSB, code 5 | +0.22 LSB, code 6 | -0.08 LSB, code 8 |
 | missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
-| power (sine.power_mw) | at most 12 mW | 8.48 mW | | | |
-| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.59 uA |
-| sndr_typical (sine.sndr_db) | at least 26 dB | 31.25 dB | | | |
+| power (sine.power_mw) | at most 12 mW | 8.84 mW | | | |
+| pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.65 uA |
+| sndr_typical (sine.sndr_db) | at least 26 dB | 31.63 dB | | | |
 | sndr_model (model.sndr_db, model, lowest of 16 dies) | at least 26 dB | 26.92 dB | 26.51 dB | 26.70 dB | 26.76 dB |
 | model_agreement (ramp.model_error_lsb) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.50 LSB | 0.25 LSB |
 | logic_failures (logic.failures, Icarus) | 0 | 0 | | | |
@@ -51,7 +51,7 @@ The project's own rows hold the plan's budgets and the design targets of its rev
 | held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -47.6 dBc | -40.7 dBc, missed | -44.8 dBc, missed | -60.9 dBc |
 | held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -47.7 dBc | -41.1 dBc, missed | -44.7 dBc, missed | -60.5 dBc |
 
-The valid rows at ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later. Those at tt_27C_1v80 and ss_m20C_1v70 come from `signoff sim signoff/natwakeflash.toml wake` at each corner with WAKE_CYCLES = 13 on the final logic. The power and power-down current leave out the logic, which runs as RTL. The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+The valid rows at ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later. Those at tt_27C_1v80 and ss_m20C_1v70 come from `signoff sim signoff/natwakeflash.toml wake` at each corner with WAKE_CYCLES = 13 on the final logic. The power and power-down current include the logic as kit cells: with the logic as RTL, the CI run at commit 599478a gave 8.48 mW, 31.25 dB and 9.59 uA. Of the power-down current, the logic's own leakage is 0.026 uA (sleep.logic_ua). The macro misses the plan's 8 mW power target, because the clock generator draws about 1 mW more than its budget (Design failures, Switches and clocks). The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS, and one row on the cell alone at tt_27C_1v80 and the two extremes):
 
