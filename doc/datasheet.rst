@@ -125,12 +125,10 @@ Performance
 
 Transistor figures come from the extracted comparator and bootstrapped switches with the ladder,
 power-down block and clock generator from their schematics, in one whole CI run on a clean clone
-at commit 599478a (``signoff run signoff/natwakeflash.toml``). The wake-up at ss_m20C_1v70 comes
-from ``signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70`` on the next commit, after
-the wake bench learned to handle a level that reads two codes. SNDR and power at tt_27C_1v80 and
-the power-down current at ff_85C_1v90 run the logic as kit cells, its synthesised netlist, and come
-from ``signoff sim`` of the sine and sleep benches at commit e66a833. Model figures come from the
-real-number model with parameters from its own block runs at each corner.
+at commit 66682f2 (``signoff run signoff/natwakeflash.toml``). SNDR and power at tt_27C_1v80 and
+the power-down current at ff_85C_1v90 run the logic as kit cells, its synthesised netlist; the
+other benches run it as RTL. Model figures come from the real-number model with parameters from
+its own block runs at each corner.
 
 .. list-table::
    :header-rows: 1

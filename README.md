@@ -17,7 +17,7 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 The user guide, with ports, timing, power-down, the production trim and the main curves, is `doc/datasheet.rst`.
 
-Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. They were made by one whole `.ci/run` on a clean clone at commit 599478a, which runs `signoff run signoff/natwakeflash.toml`. In that run the wake bench stopped at ss_m20C_1v70, because its settled reference read two codes at +13.5 LSB, so the wake rows at that corner come from `signoff sim signoff/natwakeflash.toml wake --corner ss_m20C_1v70` after the bench was fixed and WAKE_CYCLES raised to 13. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow; the flow rows are from `python3 benches/flow.py` on the final logic, after the CI run. The sine and sleep rows run the logic as kit cells (its synthesised netlist), and come from `signoff sim` of those two benches at commit e66a833, after the CI run. A row left blank at a corner is judged at the corners the specification names.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. All figures were made by one whole `.ci/run` on a clean clone at commit 66682f2, which runs `signoff run signoff/natwakeflash.toml` and ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. The sine and sleep benches run the logic as kit cells (its synthesised netlist), every other transistor bench as RTL. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
@@ -33,8 +33,8 @@ Every transistor figure below comes from nwf_comparator and nwf_bootstrap simula
 | model_agreement (ramp.model_error_lsb) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.50 LSB | 0.25 LSB |
 | logic_failures (logic.failures, Icarus) | 0 | 0 | | | |
 | logic_reset (logic.reset_unknowns, Icarus) | 0 | 0 | | | |
-| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.079 ns at ss_100C_1v60 (0.018 ns in the CI run, before the encoder's first stage moved ahead of the capture) | | | |
-| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.104 ns at ff_n40C_1v95 (0.168 ns in the CI run) | | | |
+| flow_setup_slack (flow.setup_slack_ns) | at least 0 ns | 0.079 ns at ss_100C_1v60 | | | |
+| flow_hold_slack (flow.hold_slack_ns) | at least 0 ns | 0.104 ns at ff_n40C_1v95 | | | |
 | flow_route (flow.route_violations) | 0 | 0 | | | |
 | wake_up_stretch (wake.wake_ns, stretch) | at most 50 ns | 41.3 ns | 71.3 ns, missed | 51.3 ns, missed | 31.3 ns |
 | latch_tau (slice.tau_ps, stretch) | at most 25 ps | 77.5 ps, missed | | | |
@@ -43,15 +43,15 @@ The project's own rows hold the plan's budgets and the design targets of its rev
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| valid_time (wake.valid_ns) | at most 100 ns | 76.3 ns | 76.3 ns | 56.3 ns (WAKE_CYCLES = 9) | 56.3 ns (WAKE_CYCLES = 9) |
-| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 35.0 ns | 5.0 ns | 5.0 ns (WAKE_CYCLES = 9) | 25.0 ns (WAKE_CYCLES = 9) |
+| valid_time (wake.valid_ns) | at most 100 ns | 76.3 ns | 76.3 ns | 76.3 ns | 76.3 ns |
+| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 35.0 ns | 5.0 ns | 25.0 ns | 45.0 ns |
 | switch_stress (switch.vstress_v) | at most 1.95 V | 1.912 V | 1.838 V | 1.809 V | 1.948 V |
 | switch_charge (switch.qnet_fc) | at most 5 fC | 7.24 fC, missed | 8.09 fC, missed | 10.21 fC, missed | 5.55 fC, missed |
 | kick (thd.kick_mv), design target | at most 3 mV | 2.85 mV | 4.94 mV, missed | 5.01 mV, missed | 4.45 mV, missed |
 | held_thd_target (thd.thd_dbc), design target | -46 dBc or better | -47.6 dBc | -40.7 dBc, missed | -44.8 dBc, missed | -60.9 dBc |
 | held_thd_late (thd.thd_late_dbc), design target | -46 dBc or better | -47.7 dBc | -41.1 dBc, missed | -44.7 dBc, missed | -60.5 dBc |
 
-The valid rows at ss_85C_1v70 and ff_85C_1v90 are from the CI run, with WAKE_CYCLES = 9; with 13, valid rises 20 ns later. Those at tt_27C_1v80 and ss_m20C_1v70 come from `signoff sim signoff/natwakeflash.toml wake` at each corner with WAKE_CYCLES = 13 on the final logic. The power and power-down current include the logic as kit cells: with the logic as RTL, the CI run at commit 599478a gave 8.48 mW, 31.25 dB and 9.59 uA. Of the power-down current, the logic's own leakage is 0.026 uA (sleep.logic_ua). The macro misses the plan's 8 mW power target, because the clock generator draws about 1 mW more than its budget (Design failures, Switches and clocks). The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+The power and power-down current include the logic as kit cells: with the logic as RTL, the CI run at commit 599478a gave 8.48 mW, 31.25 dB and 9.59 uA. The CI run took 96 minutes on 8 cores (natwakeflash 5658 s of it, its faults 1113 s) and printed 511.5 core-minutes of simulation, against budgets of 30 minutes and 200 core-minutes (`ci_time` in the pending list). Of the power-down current, the logic's own leakage is 0.026 uA (sleep.logic_ua). The macro misses the plan's 8 mW power target, because the clock generator draws about 1 mW more than its budget (Design failures, Switches and clocks). The model bench also prints, at the four corners, an SFDR of 39.3, 37.4, 38.2 and 37.6 dB, ENOB of 4.18, 4.11, 4.14 and 4.15, and a share of 0.991, 0.989, 0.989 and 0.986 of 1000 dies trimmed within 0.5 LSB. The rows not met yet and the parts not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS, and one row on the cell alone at tt_27C_1v80 and the two extremes):
 
