@@ -15,6 +15,7 @@ import macro  # noqa: E402
 from measure import trim  # noqa: E402
 
 WARM_UP = 3
+LEVELS_A_RUN = 32
 DECISIONS = 7
 WINDOW_LSB = 1.0
 SECOND_WARM_UP = 2
@@ -24,14 +25,22 @@ runs = 0
 
 
 def read(code, levels):
-    """Return the output code at each input level, after a short warm-up at the first."""
+    """Return the output code at each input level, in runs of at most LEVELS_A_RUN levels.
+
+    Each run starts with a short warm-up at its first level. A pass of both dithered levels in
+    one run (67 cycles) took up to 657 s on a loaded machine, over the 10-minute budget a run.
+    """
     global runs
-    runs += 1
     levels = [float(level) for level in levels]
-    stimulus = [levels[0]] * WARM_UP + levels
-    reads = range(WARM_UP, len(stimulus))
-    measures = macro.transient(f"run{runs:02d}_code{code}", stimulus, trim_code=code, reads=reads, logic=False)
-    return macro.thermometer_codes(measures, reads)
+    found = []
+    for start in range(0, len(levels), LEVELS_A_RUN):
+        part = levels[start:start + LEVELS_A_RUN]
+        runs += 1
+        stimulus = [part[0]] * WARM_UP + part
+        reads = range(WARM_UP, len(stimulus))
+        measures = macro.transient(f"run{runs:02d}_code{code}", stimulus, trim_code=code, reads=reads, logic=False)
+        found += macro.thermometer_codes(measures, reads)
+    return found
 
 
 def replay(guess, decisions):

@@ -125,7 +125,9 @@ Performance
 
 Transistor figures come from the extracted comparator and bootstrapped switches with the ladder,
 power-down block and clock generator from their schematics, in one whole CI run on a clean clone
-at commit 66682f2 (``signoff run signoff/natwakeflash.toml``). SNDR and power at tt_27C_1v80 and
+at commit 66682f2 (``signoff run signoff/natwakeflash.toml``), except the span error after trim,
+from ``signoff sim`` of the span bench on the next commit, which reads the trim levels in shorter
+runs (only ss_m20C_1v70 moved, from -0.339 LSB). SNDR and power at tt_27C_1v80 and
 the power-down current at ff_85C_1v90 run the logic as kit cells, its synthesised netlist; the
 other benches run it as RTL. Model figures come from the real-number model with parameters from
 its own block runs at each corner.
@@ -164,7 +166,7 @@ its own block runs at each corner.
    * - Span error after trim, trim code
      - within 0.5 LSB
      - -0.08 LSB, 8
-     - -0.34 LSB, 5
+     - -0.35 LSB, 5
      - +0.22 LSB, 6
      - -0.08 LSB, 8
      - extracted

@@ -214,6 +214,17 @@ Logic as kit cells over the run budget
    edges need short steps: 3238 timepoints against 5414, and 9.651 uA against 9.618 uA with
    steps of at most 100 ps and 9.627 uA with reltol = 1e-4 as well.
 
+Trim passes over the run budget
+   A trim pass reads both dithered levels, 32 samples each, in one run of 67 cycles. In the whole
+   CI at commit 66682f2, with every core busy, such runs took 563 to 657 s, over the 10-minute
+   budget a run. The span bench now reads at most 32 levels a run, each run after its own three
+   warm-up cycles, and its runs took at most 343 s with four corners running at once (signoff
+   sim at each corner). The trim chose the same code at every corner, and the final search gave
+   the same span error at tt_27C_1v80, ss_85C_1v70 and ff_85C_1v90 (-0.084, +0.215 and
+   -0.080 LSB). At ss_m20C_1v70 the trim's reading at code 5 moved from -0.269 to -0.232 LSB,
+   because the second level now has its own warm-up, and the final search, which starts from that
+   reading, gave -0.349 against -0.339 LSB.
+
 Logic and trim
 --------------
 

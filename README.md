@@ -17,14 +17,14 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 The user guide, with ports, timing, power-down, the production trim and the main curves, is `doc/datasheet.rst`.
 
-Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. All figures were made by one whole `.ci/run` on a clean clone at commit 66682f2, which runs `signoff run signoff/natwakeflash.toml` and ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. The sine and sleep benches run the logic as kit cells (its synthesised netlist), every other transistor bench as RTL. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. All figures were made by one whole `.ci/run` on a clean clone at commit 66682f2, which runs `signoff run signoff/natwakeflash.toml` and ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. The span rows come from `signoff sim signoff/natwakeflash.toml span` at each corner on the next commit, after the span bench began to read its trim levels in shorter runs; of its figures only the span error at ss_m20C_1v70 moved, from -0.339 to -0.349 LSB. The sine and sleep benches run the logic as kit cells (its synthesised netlist), every other transistor bench as RTL. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
 | offset_sigma (slice.vos_mv, 40 samples) | at most 6 mV | 4.33 mV | 4.61 mV | 4.82 mV | 4.60 mV |
 | held_thd (thd.thd_dbc) | -40 dBc or better | -47.6 dBc | -40.7 dBc | -44.8 dBc | -60.9 dBc |
 | wake_up (wake.wake_ns) | at most 100 ns | 41.3 ns | 71.3 ns | 51.3 ns | 31.3 ns |
-| span_error (span.span_error_lsb), trim code | within 0.5 LSB | -0.08 LSB, code 8 | -0.34 LSB, code 5 | +0.22 LSB, code 6 | -0.08 LSB, code 8 |
+| span_error (span.span_error_lsb), trim code | within 0.5 LSB | -0.08 LSB, code 8 | -0.35 LSB, code 5 | +0.22 LSB, code 6 | -0.08 LSB, code 8 |
 | missing_codes (ramp.missing_codes) | 0 | 0 | 0 | 0 | 0 |
 | power (sine.power_mw) | at most 12 mW | 8.84 mW | | | |
 | pd_current (sleep.pd_current_ua) | at most 20 uA | | | | 9.65 uA |
@@ -104,7 +104,7 @@ Run the tests:
 
     make test
 
-`make logic` runs the logic testbench around the model (about 10 s), and `make flow` runs the logic through the stock OpenROAD flow for sky130hd from `$FLOW_HOME` (about 4 minutes on 2 cores). `make logic-netlist` writes the logic as kit cells into `build/logic`.
+`make logic` runs the logic testbench around the model (about 10 s), and `make flow` runs the logic through the stock OpenROAD flow for sky130hd from `$FLOW_HOME` (about 4 minutes on 2 cores). `make logic-netlist`, part of `make all`, synthesises the logic with the stock flow and writes it as kit cells into `build/logic`, where the sine and sleep benches take it.
 
 `make signoff` runs the whole sign-off, which takes a long time and every core. `make tables` makes the sizing tables in `build/tables`, and `make sizes` prints each block's sizes from them. `python3 tools/crossed_corners.py` runs each block's unit bench at the crossed corners that the locked ones leave out (see `doc/crossed_corners.rst`).
 
