@@ -122,6 +122,18 @@ def staircase(levels_lsb, start_lsb=None):
     return positive, negative
 
 
+def sine_inputs(amplitude, signal_bin, samples, first):
+    """Return the two pin sources of a coherent differential sine of `samples` samples.
+
+    The sine is shifted so that a run's first recorded sample is sample `first` of the record,
+    which lets a long record be split into runs that each start with their own warm-up.
+    """
+    frequency = signal_bin / samples / PERIOD
+    phase = (360.0 * signal_bin * first / samples) % 360.0
+    return (f"vinp inp_source 0 sin({COMMON_MODE} {amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g})\n"
+            f"vinn inn_source 0 sin({COMMON_MODE} {-amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g})\n")
+
+
 def pwl(name, node, points):
     """Return a PWL voltage source line."""
     body = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)

@@ -19,7 +19,7 @@ SIGNAL_BIN = 31
 AMPLITUDE = 0.175 * 10 ** (-0.5 / 20)
 
 # Six runs of 10 or 11 codes keep each run within 10 minutes on a loaded machine with the logic
-# as about 2200 kit transistors, which costs about 29 s a cycle at tt_27C_1v80 with six runs
+# as about 2200 kit transistors, which cost about 29 s a cycle at tt_27C_1v80 with other runs
 # sharing the cores, against 11 s with its RTL.
 SEGMENTS = 6
 
@@ -29,11 +29,7 @@ POWER = "bpower power 0 v=-v(vdda)*(i(vdda)+i(vddd)+i(vrefp))\n"
 
 def segment(first, count, gates):
     """Return the codes of record samples first to first + count - 1 and the power over them in W."""
-    # shift the sine so that this run's first recorded sample is sample `first` of the record
-    frequency = SIGNAL_BIN / SAMPLES / macro.PERIOD
-    phase = (360.0 * SIGNAL_BIN * first / SAMPLES) % 360.0
-    inputs = (f"vinp inp_source 0 sin(1.0 {AMPLITUDE:.9g} {frequency:.9g} 0 0 {phase:.6g})\n"
-              f"vinn inn_source 0 sin(1.0 {-AMPLITUDE:.9g} {frequency:.9g} 0 0 {phase:.6g})\n")
+    inputs = macro.sine_inputs(AMPLITUDE, SIGNAL_BIN, SAMPLES, first)
     reads = range(WARM_UP, WARM_UP + count)
     start, stop = macro.edge(WARM_UP), macro.edge(WARM_UP + count)
     measure = [f"meas tran power_w avg v(power) from={start:.6g} to={stop:.6g}"]

@@ -22,11 +22,7 @@ LATE = 0.1e-9
 
 def segment(first, count):
     """Return the held difference at and just after each lat edge, and the largest kick, of `count` samples."""
-    # shift the sine so that this run's first recorded sample is sample `first` of the record
-    frequency = SIGNAL_BIN / SAMPLES / macro.PERIOD
-    phase = (360.0 * SIGNAL_BIN * first / SAMPLES) % 360.0
-    inputs = (f"vinp inp_source 0 sin(1.0 {AMPLITUDE} {frequency:.9g} 0 0 {phase:.6g})\n"
-              f"vinn inn_source 0 sin(1.0 {-AMPLITUDE} {frequency:.9g} 0 0 {phase:.6g})\n")
+    inputs = macro.sine_inputs(AMPLITUDE, SIGNAL_BIN, SAMPLES, first)
     name = f"segment{first:03d}"
     cycles = WARM_UP + count + 1
     stop = macro.edge(cycles)
