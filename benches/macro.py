@@ -26,6 +26,7 @@ CAPTURE_DELAY = 2.5e-9
 MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.MULTILINE)
 SETTINGS = ("ci", "trtol1", "fine")
+SESSION_MARK = "session_transient"
 
 
 def corner():
@@ -189,8 +190,8 @@ def reading(reads, logic, save, stop):
     return lines
 
 
-def run(name, deck):
-    """Run one deck in its own folder and return the measures it printed."""
+def run(name, deck, measured=True):
+    """Run one deck in its own folder and return the measures it printed, or its log."""
     folder = run_folder(name)
     (folder / "run.sp").write_text(deck.replace("\n.endc", "\nrusage all\n.endc", 1))
     print(f"{name}: ngspice in {folder}", flush=True)
@@ -202,12 +203,48 @@ def run(name, deck):
     elapsed = ELAPSED.search(log)
     if elapsed:
         print(f"{name}: {float(elapsed.group(1)):.0f} s", flush=True)
+    if not measured:
+        return log
     measures = {}
     for line in log.splitlines():
         match = MEASURE.match(line.strip())
         if match:
             measures[match.group(1).lower()] = float(match.group(2))
     return measures
+
+
+def session(name, deck, transients):
+    """Run several transients of one deck in one ngspice session and return each one's measures.
+
+    deck holds the title, the circuit and the sources, without a control block. Each transient is
+    a list of control lines: the alter lines that set it up, its tran, and its meas and wrdata
+    lines. The circuit is expanded once. Without d_cosim in the deck, a second tran after alter
+    gives the same result as a fresh run, so this never serves a deck with the RTL logic.
+    """
+    if "d_cosim" in deck:
+        raise ValueError("a deck with d_cosim keeps one transient a session")
+    lines = [".control"]
+    for index, transient in enumerate(transients):
+        lines += [f"echo {SESSION_MARK} {index}"] + list(transient)
+    lines += [f"echo {SESSION_MARK} end", ".endc", ".end", ""]
+    folder = run_folder(name)
+    log = run(name, deck + "\n".join(lines), measured=False)
+
+    # split the printed measures at each transient's mark
+    found, current = [], None
+    for line in log.splitlines():
+        text = line.strip()
+        if text.startswith(SESSION_MARK):
+            if current is not None:
+                found.append(current)
+            current = {} if not text.endswith(" end") else None
+            continue
+        match = MEASURE.match(text)
+        if match and current is not None:
+            current[match.group(1).lower()] = float(match.group(2))
+    if len(found) != len(transients):
+        raise RuntimeError(f"{len(found)} of {len(transients)} transients finished in {folder}, see run.log")
+    return found
 
 
 def thermometer_codes(measures, reads):
