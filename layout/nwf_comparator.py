@@ -87,19 +87,27 @@ def rotated(top, draw, x, y):
     return info
 
 
-def vertical_device(top, name_list, x_left, y_bottom, dummy=False):
+def vertical_device(top, name_list, x_left, y_bottom):
     """Place a horizontal-gate device column part; returns strip and gate centres in y."""
     kind, width, length, fingers = DEVICES[name_list[0]]
     finger = width / fingers
     for name in name_list[1:]:
         if (DEVICES[name][0], finger_width(name), DEVICES[name][2]) != (kind, finger, length):
             raise ValueError(f"{name} differs from {name_list[0]} and cannot share its diffusion")
-    count = 1 if dummy else sum(DEVICES[name][3] for name in name_list)
+    count = sum(DEVICES[name][3] for name in name_list)
     info = rotated(top, lambda cell: kit.mos(cell, 0, 0, finger, length, nf=count, kind=kind, extend_top=0.45, extend_bottom=0.45), x_left + finger, y_bottom)
     strips = [y_bottom + value for value in info["strips"]]
     gates = [y_bottom + (low + high) / 2 for low, high in info["gates"]]
     top_edge = y_bottom + count * length + (count + 1) * kit.SOURCE_DRAIN
     return {"strips": strips, "gates": gates, "left": x_left, "right": x_left + finger, "top": top_edge}
+
+
+def dummy_gate(top, name, x_left, y_bottom):
+    """Poly stripe where a one-finger device's gate would be, over no diffusion; returns its centre and top."""
+    length = DEVICES[name][2]
+    low = y_bottom + kit.SOURCE_DRAIN
+    rect(top, "poly", x_left - 0.45, low, x_left + finger_width(name) + 0.45, low + length)
+    return {"gate": low + length / 2, "top": low + length + kit.SOURCE_DRAIN}
 
 
 def strip_via(top, x, y):
@@ -128,9 +136,9 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     centre = x_left + finger / 2
     tail_width = finger_width(names["tail"])
     tail = vertical_device(top, [names["tail"]], centre - tail_width / 2, 0.9)
-    dummy_low = vertical_device(top, [main_names[0]], x_left, tail["top"] + COLUMN_STEP, dummy=True)
+    dummy_low = dummy_gate(top, main_names[0], x_left, tail["top"] + COLUMN_STEP)
     main = vertical_device(top, main_names, x_left, dummy_low["top"] + COLUMN_STEP)
-    dummy_high = vertical_device(top, [main_names[0]], x_left, main["top"] + COLUMN_STEP, dummy=True)
+    dummy_high = dummy_gate(top, main_names[0], x_left, main["top"] + COLUMN_STEP)
 
     rect(top, "nsdm", x_left - 0.125, tail["strips"][0] - 0.27, x_left + finger + 0.125, dummy_high["top"] + 0.125)
 
@@ -143,12 +151,6 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     tap_point = (inner_x, (main["gates"][1] + main["gates"][2]) / 2)
     for x, y in (hold_point, tap_point):
         kit.mcon(top, x, y)
-
-    # dummies: gate, source and drain on li
-    for dummy in (dummy_low, dummy_high):
-        x = x_left - CONTACT_OFFSET
-        kit.poly_contact(top, x, dummy["gates"][0])
-        rect(top, "li", x - 0.165, dummy["strips"][0] - 0.085, x_left + 0.25, dummy["strips"][1] + 0.085)
 
     # tail gate toward the other column
     tail_x = tail["right"] + CONTACT_OFFSET if gate_side == "left" else tail["left"] - CONTACT_OFFSET
@@ -167,10 +169,6 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     for y, net in zip(main["strips"], strip_nets):
         strip_via(top, straps[net], y)
         ends[net].append(y)
-    for dummy in (dummy_low, dummy_high):
-        for y in dummy["strips"]:
-            strip_via(top, straps["vssa"], y)
-            ends["vssa"].append(y)
     strip_via(top, straps["vssa"], tail["strips"][0])
     strip_via(top, straps[nets["source"]], tail["strips"][1])
     ends[nets["source"]].append(tail["strips"][1])
@@ -179,6 +177,13 @@ def draw_quad_column(top, x_left, names, nets, gate_side):
     for net, rail_y in (("pp", PP_Y), ("pn", PN_Y)):
         kit.via2(top, straps[net], rail_y)
         ends[net].append(rail_y)
+
+    # tie the dummy gates to the vssa strap
+    for dummy in (dummy_low, dummy_high):
+        kit.poly_contact(top, x_left - CONTACT_OFFSET, dummy["gate"])
+        rect(top, "li", x_left - CONTACT_OFFSET, dummy["gate"] - 0.085, straps["vssa"], dummy["gate"] + 0.085)
+        strip_via(top, straps["vssa"], dummy["gate"])
+        ends["vssa"].append(dummy["gate"])
     for net, x in straps.items():
         rect(top, "met2", x - 0.07, min(ends[net]) - 0.16, x + 0.07, max(ends[net]) + 0.16)
 
@@ -218,7 +223,7 @@ def draw_resistors(top, x_left, rail_vdda):
     heads = {}
     for index, net in enumerate(bars):
         y = RESISTOR_BOTTOM + index * RESISTOR_PITCH
-        heads[net] = kit.res_high_po(top, body_left, y, width, length)
+        heads[net] = kit.res_high_po(top, body_left, y, width, length, dummy=net in ("vssa", "vdda"))
 
     # one implant and one marker over the four bars, because their gaps are under the minimum spacing
     low_y = RESISTOR_BOTTOM - width / 2

@@ -190,7 +190,7 @@ def tap(cell, x0, y0, x1, y1, kind="p"):
     return rect(cell, "li", x0 + 0.04, y0, x1 - 0.04, y1)
 
 
-def res_high_po(cell, x0, y_centre, w, l, head=2.0):
+def res_high_po(cell, x0, y_centre, w, l, head=2.0, dummy=False):
     """Horizontal res_high_po body of width w and length l between two contact heads.
 
     The body starts at x0. Returns the met1 box of the left and right head.
@@ -204,7 +204,12 @@ def res_high_po(cell, x0, y_centre, w, l, head=2.0):
     left_end = body_left - head - 0.08
     right_end = body_right + head + 0.08
     rect(cell, "poly", left_end, bottom, right_end, top)
-    rect(cell, "polyres", body_left, bottom, body_right, top)
+
+    # A dummy keeps every implant and loses only the poly.res marker, so that Magic reads the
+    # whole bar as contact head, a wire and no resistor. Its heads take square licons, because
+    # the kit allows licon slots only in a marked resistor.
+    if not dummy:
+        rect(cell, "polyres", body_left, bottom, body_right, top)
     rect(cell, "rpm", left_end - 0.2, bottom - 0.2, right_end + 0.2, top + 0.2)
     rect(cell, "psdm", left_end - 0.11, bottom - 0.11, right_end + 0.11, top + 0.11)
     rect(cell, "npc", left_end - 0.095, bottom - 0.095, right_end + 0.095, top + 0.095)
@@ -214,11 +219,12 @@ def res_high_po(cell, x0, y_centre, w, l, head=2.0):
         slot_right = slot_left + head
 
         # slots of 0.19 um along the body, two on a wide body as in the kit's own heads
-        if w >= 1.0:
-            for y in (top - 0.26 - 0.19, bottom + 0.26):
+        rows = (top - 0.26 - 0.19, bottom + 0.26) if w >= 1.0 else (y_centre - 0.095,)
+        for y in rows:
+            if dummy:
+                cuts(cell, "licon", slot_left, y, slot_right, y + 0.19, CONTACT, CONTACT_PITCH)
+            else:
                 rect(cell, "licon", slot_left, y, slot_right, y + 0.19)
-        else:
-            rect(cell, "licon", slot_left, y_centre - 0.095, slot_right, y_centre + 0.095)
         li_left, li_right = slot_left - 0.08, slot_right + 0.08
         rect(cell, "li", li_left, bottom, li_right, top)
         cuts(cell, "mcon", li_left + 0.06, bottom + 0.06, li_right - 0.06, top - 0.06, CONTACT, MCON_PITCH)
