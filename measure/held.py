@@ -35,7 +35,14 @@ def sample(time, wave, instants):
 
 
 def largest_kick(time, wave, edges, before, after):
-    """Return the largest |wave(edge + after) - wave(edge - before)| over the edges."""
+    """Return the largest |wave(t) - wave(edge - before)| for t from edge - before to edge + after."""
+    time, wave = _waveform(time, wave)
     edges = np.asarray(edges, dtype=float)
-    change = sample(time, wave, edges + after) - sample(time, wave, edges - before)
-    return float(np.max(np.abs(change)))
+    starts = sample(time, wave, edges - before)
+    ends = sample(time, wave, edges + after)
+    largest = 0.0
+    for edge, start, end in zip(edges, starts, ends):
+        inside = (time > edge - before) & (time < edge + after)
+        values = np.append(wave[inside], end)
+        largest = max(largest, float(np.max(np.abs(values - start))))
+    return largest

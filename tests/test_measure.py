@@ -358,6 +358,14 @@ class Held(unittest.TestCase):
         self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.15e-9, 0.1e-9), 0.0, places=12)
         self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.25e-9, 0.25e-9), 3e-3, places=9)
 
+    def test_kick_that_returns_inside_the_window(self):
+        print("held: a 4 mV bump that settles back inside the window still counts", flush=True)
+        bump = np.clip(1 - np.abs(self.time - 1.1e-9) / 50e-12, 0, None)
+        wave = 4e-3 * bump + 1e-3 * (self.time >= 1.4e-9)
+        self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.15e-9, 0.3e-9), 4e-3, places=9)
+        self.assertAlmostEqual(held.largest_kick(self.time, -wave, [1e-9], 0.15e-9, 0.3e-9), 4e-3, places=9)
+        self.assertAlmostEqual(held.largest_kick(self.time, wave, [1e-9], 0.15e-9, 0.05e-9), 0.0, places=12)
+
     def test_bad_waveforms_fail(self):
         print("held: unordered, garbled, mismatched or too short waveforms and outside instants fail", flush=True)
         with self.assertRaises(ValueError):
