@@ -18,6 +18,20 @@ START_LSB, STOP_LSB, STEP_LSB = -16.5, 16.5, 0.25
 MODEL_TRIM_CODE = 8
 
 
+def pieces(levels):
+    """Return the first index and the levels of each run of the ramp."""
+    size = -(-len(levels) // SEGMENTS)
+    return [(first, levels[first:first + size]) for first in range(0, len(levels), size)]
+
+
+def segment(first, piece):
+    """Return the output codes of one run of the ramp, after a short warm-up at its first level."""
+    stimulus = [piece[0]] * WARM_UP + piece
+    reads = range(WARM_UP, len(stimulus))
+    measures = macro.transient(f"ramp{first:03d}", stimulus, reads=reads)
+    return [code for code, _ in macro.codes(measures, reads)]
+
+
 def main():
     levels = list(np.arange(START_LSB, STOP_LSB + STEP_LSB / 2, STEP_LSB))
     print(f"ramp: {len(levels)} levels from {START_LSB} to {STOP_LSB} LSB in {SEGMENTS} runs at {macro.corner()}",
@@ -25,13 +39,8 @@ def main():
 
     # run the ramp in three pieces, each after a short warm-up at its first level, to keep each run within 10 minutes
     codes = []
-    size = -(-len(levels) // SEGMENTS)
-    for first in range(0, len(levels), size):
-        piece = levels[first:first + size]
-        stimulus = [piece[0]] * WARM_UP + piece
-        reads = range(WARM_UP, len(stimulus))
-        measures = macro.transient(f"ramp{first:03d}", stimulus, reads=reads)
-        codes += [code for code, _ in macro.codes(measures, reads)]
+    for first, piece in pieces(levels):
+        codes += segment(first, piece)
     (macro.run_folder("ramp") / "ramp.txt").write_text(
         "".join(f"{level:.4f} {code}\n" for level, code in zip(levels, codes)))
 

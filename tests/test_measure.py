@@ -46,6 +46,13 @@ class Spectrum(unittest.TestCase):
         self.assertIn(55, result["harmonic_bins"])
         self.assertAlmostEqual(result["thd_dbc"], -40.0, places=6)
 
+    def test_thd_of_the_held_record(self):
+        print("spectrum: harmonics 2 to 7 of bin 19 of 40 land in bins 2, 17, 4, 15, 6 and 13", flush=True)
+        record = sine(40, 19) + sine(40, 57, amplitude=0.01) + sine(40, 95, amplitude=0.003, phase=2.0)
+        result = spectrum.analyse(record, 19, length=40)
+        self.assertEqual(result["harmonic_bins"], [2, 4, 6, 13, 15, 17])
+        self.assertAlmostEqual(result["thd_dbc"], 10 * np.log10(1e-4 + 9e-6), places=6)
+
     def test_thd_ignores_a_tone_off_the_harmonics(self):
         print("spectrum: a spur off the harmonic bins is noise, not distortion", flush=True)
         record = sine(128, 61) + sine(128, 20, amplitude=0.01)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Held-sample THD of the switches under the array"""
-import argparse
+"""Held-sample THD, kick and late THD from the thd deck's two transients"""
+import os
 import sys
 from pathlib import Path
 
@@ -12,32 +12,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
 from measure import held, records, spectrum  # noqa: E402
 
-# 40 samples of bin 19, exactly 95.0 MHz, whose harmonics 2 to 7 land in distinct bins
+# the deck's record: bin 19 of 40 samples, two transients of 3 warm-up cycles and 20 samples
 WARM_UP = 3
 SAMPLES = 40
 SIGNAL_BIN = 19
 TRANSIENTS = 2
-AMPLITUDE = 0.175
 KICK_BEFORE = 0.15e-9
 KICK_AFTER = 0.3e-9
 LATE = 0.1e-9
-TAIL = 1.5e-9
-
-# The held samples need a tighter tolerance than the other benches: at the default reltol the
-# aperture moved by 12 ps and the held samples by up to 5 mV against reltol = 1e-4.
-RELTOL = 2e-4
-
-
-def transient(index, first, count):
-    """Return the control lines of one transient, which records samples first to first + count - 1."""
-    frequency = SIGNAL_BIN / SAMPLES / macro.PERIOD
-    phase = (360.0 * SIGNAL_BIN * first / SAMPLES) % 360.0
-    stop = macro.edge(WARM_UP + count - 1) + TAIL
-    lines = []
-    for name, amplitude in (("vinp", AMPLITUDE), ("vinn", -AMPLITUDE)):
-        lines.append(f"alter @{name}[sin] = [ {macro.COMMON_MODE} {amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g} ]")
-    lines += [f"tran 100p {stop:.6g}", f"wrdata held{index}.txt v(xcore.hp) v(xcore.hn) v(xcore.lat)"]
-    return lines
 
 
 def lat_edges(time, lat, count):
@@ -53,9 +35,9 @@ def lat_edges(time, lat, count):
     return np.array(edges)
 
 
-def read(folder, index, count):
+def read(path, count):
     """Return the held difference at and after each lat edge, and the largest differential and common-mode kicks."""
-    table = records.read_table(folder / f"held{index}.txt", 6)
+    table = records.read_table(path, 6)
     time, positive, negative, lat = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
     difference, common = positive - negative, (positive + negative) / 2
     edges = lat_edges(time, lat, count)
@@ -65,28 +47,14 @@ def read(folder, index, count):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reltol", type=float, default=RELTOL, help="relative tolerance at the ci settings")
-    args = parser.parse_args()
-    options = [f"option reltol={args.reltol:g}"]
-    print(f"thd: {SAMPLES} samples of bin {SIGNAL_BIN} in {TRANSIENTS} transients of one session at "
-          f"{macro.corner()}, settings {macro.settings()}", flush=True)
-
-    # split the record between transients, each after its own warm-up
-    bounds = np.linspace(0, SAMPLES, TRANSIENTS + 1).round().astype(int)
-    counts = np.diff(bounds)
-    deck = "natwakeflash held-sample THD\n" + macro.circuit(logic=False)
-    deck += macro.sine_inputs(AMPLITUDE, SIGNAL_BIN, SAMPLES, 0) + "vpd pd 0 0\n"
-    control = macro.solver(logic=False, options=options) + ["save v(xcore.hp) v(xcore.hn) v(xcore.lat)"]
-    transients = [transient(index, first, count) for index, (first, count) in enumerate(zip(bounds[:-1], counts))]
-    transients[0] = control + transients[0]
-    macro.session("held", deck, transients)
-
-    folder = macro.run_folder("held")
-    parts = [read(folder, index, count) for index, count in enumerate(counts)]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    count = SAMPLES // TRANSIENTS
+    parts = [read(folder / f"held{index}.txt", count) for index in range(TRANSIENTS)]
     samples = np.concatenate([part[0] for part in parts])
     late = np.concatenate([part[1] for part in parts])
     np.savetxt(folder / "samples.txt", np.column_stack([samples, late]), fmt="%.9e")
+    print(f"thd: {samples.size} held samples of bin {SIGNAL_BIN} at {macro.corner()}", flush=True)
+
     result = spectrum.analyse(samples, SIGNAL_BIN, length=SAMPLES)
     late_result = spectrum.analyse(late, SIGNAL_BIN, length=SAMPLES)
     print(f"held_amplitude_mv = {1e3 * (samples.max() - samples.min()) / 2:.3f}")
