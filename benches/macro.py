@@ -27,6 +27,7 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.MULTILINE)
 SETTINGS = ("ci", "trtol1", "fine")
 SESSION_MARK = "session_transient"
+ANALYSIS = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)")
 
 
 def corner():
@@ -129,10 +130,21 @@ def sine_inputs(amplitude, signal_bin, samples, first):
     The sine is shifted so that a run's first recorded sample is sample `first` of the record,
     which lets a long record be split into runs that each start with their own warm-up.
     """
+    positive, negative = sine_parameters(amplitude, signal_bin, samples, first)
+    return f"vinp inp_source 0 sin({positive})\nvinn inn_source 0 sin({negative})\n"
+
+
+def sine_alter(amplitude, signal_bin, samples, first):
+    """Return control lines that give sine_inputs' sources the sine of a run starting at sample `first`."""
+    positive, negative = sine_parameters(amplitude, signal_bin, samples, first)
+    return [f"alter @vinp[sin] = [ {positive} ]", f"alter @vinn[sin] = [ {negative} ]"]
+
+
+def sine_parameters(amplitude, signal_bin, samples, first):
+    """Return the SIN parameters of vinp and vinn as text."""
     frequency = signal_bin / samples / PERIOD
     phase = (360.0 * signal_bin * first / samples) % 360.0
-    return (f"vinp inp_source 0 sin({COMMON_MODE} {amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g})\n"
-            f"vinn inn_source 0 sin({COMMON_MODE} {-amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g})\n")
+    return [f"{COMMON_MODE} {sign * amplitude:.9g} {frequency:.9g} 0 0 {phase:.6g}" for sign in (1, -1)]
 
 
 def pwl(name, node, points):
@@ -141,10 +153,18 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({body})\n"
 
 
-def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra="",
-              logic=True, inputs=None, measure=(), gates=False):
-    """Run one transient of the whole macro and return the printed measures.
+def transient(name, levels_lsb, **options):
+    """Run one transient of the whole macro and return the printed measures (see transient_deck)."""
+    deck, setup, steps = transient_deck(levels_lsb, **options)
+    return run(name, deck + "\n".join([".control"] + setup + steps + [".endc", ".end", ""]))
 
+
+def transient_deck(levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=None, save=(), extra="",
+                   logic=True, inputs=None, measure=(), gates=False):
+    """Return one transient of the whole macro as its deck, its setup lines and its control steps.
+
+    The deck has no control block. The setup lines set the solver and the saved vectors, and the
+    steps run the transient and print its measures, so a session can run the steps of several.
     levels_lsb gives the differential input of each sample; reads lists the samples whose
     output code is read one cycle later. pd_points, if given, is the PWL of the pd pin. Without
     the logic, the comparators' outputs are read instead, in the same cycle at the capture edge.
@@ -163,20 +183,22 @@ def transient(name, levels_lsb, trim_code=8, pd_points=None, cycles=None, reads=
     deck += extra
     stop = edge(cycles) + 1e-9
 
-    lines = [".control"] + solver(logic and not gates) + reading(reads, logic, save, stop) + list(measure)
-    lines += [".endc", ".end", ""]
-    deck += "\n".join(lines)
-
-    return run(name, deck)
+    setup = solver(logic and not gates) + [probes(logic, save)]
+    return deck, setup, reading(reads, logic, stop) + list(measure)
 
 
-def reading(reads, logic, save, stop):
-    """Return control lines that run the transient and read each sample's code."""
+def probes(logic, save):
+    """Return the control line that saves the read outputs and the vectors in save."""
     if logic:
-        probes = [f"v(dout{bit})" for bit in range(5)] + ["v(valid)"]
+        outputs = [f"v(dout{bit})" for bit in range(5)] + ["v(valid)"]
     else:
-        probes = [f"v(therm{k})" for k in range(1, 32)]
-    lines = ["save " + " ".join(probes + list(save)), f"tran 100p {stop:.6g}"]
+        outputs = [f"v(therm{k})" for k in range(1, 32)]
+    return "save " + " ".join(outputs + list(save))
+
+
+def reading(reads, logic, stop):
+    """Return control lines that run the transient and read each sample's code."""
+    lines = [f"tran 100p {stop:.6g}"]
     for cycle in reads:
         if logic:
             at = edge(cycle) + READ_DELAY
@@ -218,20 +240,22 @@ def session(name, deck, transients):
 
     deck holds the title, the circuit and the sources, without a control block. Each transient is
     a list of control lines: the alter lines that set it up, its tran, and its meas and wrdata
-    lines. The circuit is expanded once. Without d_cosim in the deck, a second tran after alter
-    gives the same result as a fresh run, so this never serves a deck with the RTL logic.
+    lines, and the first one's list starts with the solver and save lines. The circuit is
+    expanded once. Without d_cosim in the deck, a second tran after alter gives the same result
+    as a fresh run, so this never serves a deck with the RTL logic. Each transient's analysis
+    time is printed from ngspice's own count.
     """
     if "d_cosim" in deck:
         raise ValueError("a deck with d_cosim keeps one transient a session")
     lines = [".control"]
     for index, transient in enumerate(transients):
-        lines += [f"echo {SESSION_MARK} {index}"] + list(transient)
+        lines += [f"echo {SESSION_MARK} {index}"] + list(transient) + ["rusage trantime"]
     lines += [f"echo {SESSION_MARK} end", ".endc", ".end", ""]
     folder = run_folder(name)
     log = run(name, deck + "\n".join(lines), measured=False)
 
     # split the printed measures at each transient's mark
-    found, current = [], None
+    found, current, analysis = [], None, []
     for line in log.splitlines():
         text = line.strip()
         if text.startswith(SESSION_MARK):
@@ -242,8 +266,15 @@ def session(name, deck, transients):
         match = MEASURE.match(text)
         if match and current is not None:
             current[match.group(1).lower()] = float(match.group(2))
+        match = ANALYSIS.match(text)
+        if match and current is not None:
+            analysis.append(float(match.group(1)))
     if len(found) != len(transients):
         raise RuntimeError(f"{len(found)} of {len(transients)} transients finished in {folder}, see run.log")
+
+    # ngspice sums its analysis time over the session
+    for index, (before, after) in enumerate(zip([0.0] + analysis, analysis)):
+        print(f"{name}: transient {index} took {after - before:.0f} s of analysis", flush=True)
     return found
 
 
