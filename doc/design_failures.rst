@@ -207,12 +207,15 @@ Logic as kit cells over the run budget
    so the 64-code record in one run would take over 30 minutes, and the sleep deck took 12.3
    minutes at ff_85C_1v90 with other runs sharing the machine (signoff sim on a trial
    configuration). ngspice's device bypass (.option bypass=1) cut the time by about a fifth but
-   moved pd_current_ua from 9.651 to 10.224 uA, so it was not taken. The sine bench now runs the
+   moved pd_current_ua from 9.651 to 10.224 uA, so it was not taken. The sine bench then ran the
    record as six runs of 10 or 11 codes, each after its own four warm-up cycles, which with the
    RTL gave the same SNDR as one run (31.251 dB) and power within 0.01% (8.4811 against
-   8.4803 mW). The sleep deck lets the step grow to 1 ns, because asleep only the host's clock
-   edges need short steps: 3238 timepoints against 5414, and 9.651 uA against 9.618 uA with
-   steps of at most 100 ps and 9.627 uA with reltol = 1e-4 as well.
+   8.4803 mW). It now runs four transients of 16 codes in one ngspice session, each under
+   450 s with the machine fully loaded, with the same codes and power as fresh runs of the same
+   transients (Second review in the design review). The sleep deck lets the step grow to 1 ns,
+   because asleep only the host's clock edges need short steps: 3238 timepoints against 5414,
+   and 9.651 uA against 9.618 uA with steps of at most 100 ps and 9.627 uA with reltol = 1e-4
+   as well.
 
 Trim passes over the run budget
    A trim pass reads both dithered levels, 32 samples each, in one run of 67 cycles. In the whole

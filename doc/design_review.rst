@@ -121,17 +121,17 @@ First review
        about 305 CPU-minutes.
      - serious
      - The logic runs as RTL through d_cosim with xtrtol = 7 in every bench but sine and sleep,
-       where it runs as kit cells (the sine record as six runs, the sleep deck with steps up to
-       1 ns), the ramp steps 0.25 LSB a sample, the wake bench times the wake-up against a short
-       settled reference, the span's final T1 and T31 come from one search inside a transient, and
-       the model uses short block runs. The whole CI at commit 599478a, with the logic as RTL
-       everywhere, took about 88 minutes on 8 cores and 423 core-minutes; the logic as kit cells
-       adds about 40 core-minutes to the sine bench and 4 to the sleep deck. About 500
-       whole-circuit cycles a corner at about 7.7 s a cycle, and about 65 s of subcircuit expansion
-       a run, set a floor of about 270 core-minutes before the slice runs. Looser solver settings
-       moved the held samples by 5.8 to 6.4 mV against a reltol = 1e-4 reference (1.4 mV at the CI
-       settings), so they were not taken. The budgets are out of reach with the specification's
-       records and stay open.
+       where it runs as kit cells (the sine record as four transients of one ngspice session, the
+       sleep deck with steps up to 1 ns), the ramp steps 0.25 LSB a sample, the wake bench times
+       the wake-up against a short settled reference, the span's final T1 and T31 come from one
+       search inside a transient, and the model uses short block runs. The whole CI at commit
+       599478a, with the logic as RTL everywhere, took about 88 minutes on 8 cores and 423
+       core-minutes; the logic as kit cells adds about 40 core-minutes to the sine bench and 4 to
+       the sleep deck. About 500 whole-circuit cycles a corner at about 7.7 s a cycle, and about
+       65 s of subcircuit expansion a run, set a floor of about 270 core-minutes before the slice
+       runs. Looser solver settings moved the held samples by 5.8 to 6.4 mV against a
+       reltol = 1e-4 reference (1.4 mV at the CI settings), so they were not taken. The budgets
+       are out of reach with the specification's records and stay open.
      - The CI log, which prints each bench's time from ngspice's own elapsed time and the total
        simulated core-minutes.
 
@@ -337,3 +337,40 @@ the single run of the CI at commit 599478a (31.251 dB) and power within 0.01% (8
 power within 0.1% (8.8330 and 8.8423 mW). Against the RTL, the kit cells changed two of the 64
 codes by one, in both splits. All of these were signoff sim runs on trial configurations
 outside CI, the sine runs at tt_27C_1v80 and the sleep runs at ff_85C_1v90.
+
+The sine bench now runs its four transients of 16 codes in one ngspice session, and each
+transient after the first sets its sine's phase with alter. With the logic as kit cells at
+tt_27C_1v80 on the extracted cells (signoff sim, outside CI), the session gave exactly the
+measures of four fresh runs of the same transients on the same header and netlist: all 64 codes,
+each transient's power to the seven digits that ngspice prints, and 11089 accepted and 3618
+rejected timepoints in both. Both gave 8.8330 mW, 31.628 dB and -37.115 dBc. The six runs of the
+previous split gave the same codes and 8.8423 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Sine record at tt_27C_1v80
+     - Cycles
+     - Accepted timepoints
+     - Elapsed
+     - Longest run
+   * - Four transients in one session
+     - 84
+     - 11089
+     - 1657 s
+     - 433 s (one transient)
+   * - Four fresh runs
+     - 84
+     - 11089
+     - 1671 s
+     - 447 s
+   * - Six fresh runs (previous split)
+     - 94
+     - 12538
+     - 1828 s
+     - 314 s
+
+The times are ngspice's own, its elapsed time for a run and its analysis time for a transient of
+the session, with every core of the machine busy. Parsing and subcircuit expansion took about 20 s
+a run, so most of the saving comes from the ten warm-up and trailing cycles that the six runs add.
