@@ -50,17 +50,12 @@ def settings():
     return chosen
 
 
-def solver(logic, options=()):
-    """Return the control lines that set the solver for a deck with or without the logic.
-
-    options are the bench's own lines at the ci settings; the fine reference replaces them.
-    """
+def solver(logic):
+    """Return the control lines that set the solver for a deck with or without the logic."""
     lines = ["set num_threads=1", "option klu"]
     chosen = settings()
     if chosen == "fine":
         lines.append("option reltol=1e-4")
-    elif chosen == "ci":
-        lines += list(options)
 
     # ngspice drops trtol to 1 for any XSPICE device, which costs 2.5 times the timepoints
     if logic and chosen == "ci":
