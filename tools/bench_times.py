@@ -60,12 +60,19 @@ def main():
         if not args.total:
             print(f"bench_times: {folder}")
             print(f"{'bench':8} {'corner':14} {'runs':>5} {'longest s':>10} {'total s':>9}  longest run")
+        benches = defaultdict(float)
         for (bench, corner), entries in sorted(runs.items()):
             name, longest = max(entries, key=lambda entry: entry[1])
             seconds = sum(value for _, value in entries)
             total += seconds
+            benches[bench] += seconds
             if not args.total:
                 print(f"{bench:8} {corner:14} {len(entries):5d} {longest:10.0f} {seconds:9.0f}  {name}")
+
+        # sum each bench over its corners
+        if not args.total:
+            print("bench_times: " + ", ".join(f"{bench} {seconds / 60:.1f}" for bench, seconds in sorted(benches.items()))
+                  + " core-minutes")
     print(f"bench_times: simulated time {total / 60:.1f} core-minutes")
 
 
