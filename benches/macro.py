@@ -27,6 +27,11 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.MULTILINE)
 SETTINGS = ("ci", "trtol1", "fine")
 SESSION_MARK = "session_transient"
+PIPE_MARK = "pipe_batch_done"
+ASSIGNED = re.compile(r"^(\w+)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^\s*Error|failed!|aborted|[Tt]imestep too small")
+# a pipe's buffer holds 64 kB, so a batch that fits is never left half written
+PIPE_BATCH = 16000
 
 
 def corner():
@@ -71,6 +76,13 @@ def run_folder(name):
     return folder
 
 
+def preamble(leaves):
+    """Return the corner's models and cells, as sign-off gives them or from the kit and the leaves outside it."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+    return kit.header(corner()) + kit.cells(*leaves)
+
+
 def circuit(logic=True, gates=False):
     """Return the models, the leaf cells and the levels above them, with or without the logic.
 
@@ -81,10 +93,7 @@ def circuit(logic=True, gates=False):
     for path in GATES if gates else ():
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing: run make logic-netlist")
-    if "SIGNOFF_HEADER" in os.environ:
-        text = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    else:
-        text = kit.header(corner()) + kit.cells(*LEAVES)
+    text = preamble(LEAVES)
     if not CLOCK_BUFFER.exists():
         raise FileNotFoundError(f"{CLOCK_BUFFER} is missing: run make cells")
     text += CLOCK_BUFFER.read_text() + "\n"
@@ -245,6 +254,134 @@ def session(name, deck, transients):
     if len(found) != len(transients):
         raise RuntimeError(f"{len(found)} of {len(transients)} transients finished in {folder}, see run.log")
     return found
+
+
+class Pipe:
+    """One ngspice in pipe mode, in its own run folder, that runs control lines as they are sent.
+
+    Every batch of lines ends with an echo of a numbered mark, and each wait reads ngspice's output
+    up to that mark or to its end, so an ngspice that dies ends the wait with an error. The log
+    keeps everything ngspice printed, each command echoed after its prompt.
+    """
+
+    def __init__(self, name, deck):
+        self.name = name
+        self.folder = run_folder(name)
+        (self.folder / "run.sp").write_text(deck)
+        self.log = (self.folder / "run.log").open("w")
+        self.marks = 0
+        print(f"{name}: ngspice session in {self.folder}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        errors="replace")
+
+        # wait until the deck is parsed and expanded
+        try:
+            self.command([])
+        except BaseException:
+            self.process.kill()
+            self.drain()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.finish()
+        else:
+            self.process.kill()
+            self.drain()
+        return False
+
+    def command(self, lines):
+        """Send control lines, wait until ngspice has run them all, and return the lines it printed."""
+        printed = []
+        for batch in batches(lines):
+            printed += self.send(batch)
+        return printed
+
+    def send(self, batch):
+        self.marks += 1
+        mark = f"{PIPE_MARK} {self.marks}"
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in batch) + f"echo {mark}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError(f"{self.name}: ngspice has ended, see {self.folder}/run.log") from None
+
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise RuntimeError(f"{self.name}: ngspice ended before {mark}, see {self.folder}/run.log")
+            self.log.write(line)
+            text = line.strip()
+            if text == mark:
+                break
+            printed.append(text)
+        self.log.flush()
+        failed = [text for text in printed if FAILURE.search(text)]
+        if failed:
+            raise RuntimeError(f"{self.name}: ngspice printed '{failed[0]}', see {self.folder}/run.log")
+        return printed
+
+    def finish(self):
+        """Print the session's elapsed time into its log, as a batch run does, and quit."""
+        elapsed = ELAPSED.search("\n".join(self.command(["rusage all"])))
+        if elapsed:
+            print(f"{self.name}: {float(elapsed.group(1)):.0f} s", flush=True)
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        code = self.drain()
+        if code != 0:
+            raise RuntimeError(f"{self.name}: ngspice quit with status {code}, see {self.folder}/run.log")
+
+    def drain(self):
+        """Log what ngspice prints until it ends, and return its exit status."""
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except BrokenPipeError:
+                pass
+        return self.process.wait()
+
+
+def batches(lines, size=PIPE_BATCH):
+    """Split control lines into batches that each fit in a pipe's buffer with room to spare."""
+    batch, length = [], 0
+    for line in lines:
+        if len(line) + 1 > size:
+            raise ValueError(f"a control line of {len(line)} characters is over the pipe batch of {size}")
+        if batch and length + len(line) + 1 > size:
+            yield batch
+            batch, length = [], 0
+        batch.append(line)
+        length += len(line) + 1
+    yield batch
+
+
+def printed_measures(printed, names):
+    """Return the named measures from lines that ngspice printed, failing on any missing or unread one."""
+    found = {}
+    for text in printed:
+        match = ASSIGNED.match(text)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise RuntimeError(f"measure {name} was not printed")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise RuntimeError(f"measure {name} printed '{found[name]}', which is not a number") from None
+    return values
 
 
 def thermometer_codes(measures, reads):
