@@ -244,9 +244,19 @@ class Session:
 def main():
     print(f"span: trim at {macro.corner()}", flush=True)
     try:
+        # Start at the code nearest 30 LSB on the ladder's own taps rather than at the widest
+        # code. The end comparators widen the whole circuit's span by 0.6 to 2.7 LSB over the
+        # corners, so the start lies within five codes of the result, and a level at +-15 LSB
+        # that falls outside the code range there steps inward. From this start the trim took
+        # one or two passes fewer than from code 15 and chose the same code at every corner.
+        spans = ladder_spans()
+        start = min(range(trim.CODES), key=lambda code: abs(spans[code] - 30))
+        print("span: ladder T31 - T1 " + " ".join(f"{value:.2f}" for value in spans) + " LSB at codes 0 to 15, "
+              f"start at code {start}", flush=True)
+
         with macro.Pipe("session", session_deck()) as pipe:
             session = Session(pipe)
-            code, history = trim.trim(session.read, log=lambda line: print(line, flush=True))
+            code, history = trim.trim(session.read, start=start, log=lambda line: print(line, flush=True))
             _, first_guess, last_guess = [entry for entry in history if entry[0] == code][-1]
             first, last = session.search(code, first_guess, last_guess)
     except (RuntimeError, ValueError) as error:

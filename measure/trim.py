@@ -153,8 +153,10 @@ def _slope(history, step):
 def trim(read, seed=1, step=STEP_LSB, start=WIDEST, log=print):
     """Run the production trim; read(code, levels) returns the output code at each input level in LSB.
 
-    The trim starts at the widest span, where both levels lie inside the code range, and measures
-    again at each chosen code. After two codes the step per code is taken from the measurements
+    The trim starts at the widest span by default, where both levels lie inside the code range,
+    and measures again at each chosen code. A caller that knows the ladder's taps at its corner
+    can start at the code they predict instead, because a level outside the code range there
+    steps inward. After two codes the step per code is taken from the measurements
     themselves, because the steps of a real ladder differ from the design step. The trim ends
     when the choice falls on a code measured already, at the measured code nearest 30 LSB.
     """
