@@ -120,6 +120,10 @@ function:
 On populations of 1000 ideal-quantiser dies with uneven steps and offsets drawn at 6 mV, every die
 gets a code within one step of its best (tests/test_measure.py).
 
+If you know the ladder's taps at the die's corner, you can start at the code whose tap span is
+nearest 30 LSB instead (``start`` in measure/trim.py). The span bench does this, and at each
+corner it reached the same code as a start at code 15 in one or two passes fewer.
+
 Performance
 -----------
 

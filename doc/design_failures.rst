@@ -225,6 +225,40 @@ Trim passes over the run budget
    because the second level now has its own warm-up, and the final search, which starts from that
    reading, gave -0.349 against -0.339 LSB.
 
+Span bench parsing the core for every run
+   The span bench ran each trim run and its final search as a deck of its own, so ngspice parsed
+   and expanded the core seven to nine times a corner. They now run as transients of one ngspice
+   session in pipe mode, and only sources change between them, by alter (the trim sources, the
+   pin sources and the search's own sources). The search's accumulator drives the pins through
+   two controlled sources in series with the pin sources, and holds 0 V through the trim runs. A
+   source with a DC value takes its operating point from it, so each pin source's DC value is set
+   to its PWL's first value. At tt_27C_1v80 (signoff sim) every trim reading, the trim code, T1,
+   T31 and the span error equalled those of separate runs. The thermometer outputs at the read
+   instants differed by at most 1 uV, and the timepoints of a run by at most 2 in about 4900.
+   Parsing, expansion and setup took only 7 to 9 s a run under signoff sim (elapsed less
+   transient time), so the session alone saves about 50 s a corner.
+
+   The trim now also starts at the code whose ladder taps alone give T31 - T1 nearest 30 LSB, from
+   one run of the ladder and power-down block at one operating point a code (under a second). The
+   end comparators widen the whole circuit's span by 0.6 to 2.7 LSB over the corners, so that code
+   lies one to five codes above the one chosen. From it the trim read fewer codes and chose the
+   same one (tt_27C_1v80 from signoff sim of both benches, the other corners from one session
+   that ran the trim from both starts on the same models and netlist):
+
+   ============  ====================  =======================  ===========
+   corner        codes from code 15    codes from the ladder    code chosen
+   ============  ====================  =======================  ===========
+   tt_27C_1v80   15, 7, 8              9, 8                     8
+   ss_m20C_1v70  15, 4, 5, 6           10, 5                    5
+   ss_85C_1v70   15, 4, 5, 6           10, 5, 6                 6
+   ff_85C_1v90   15, 7, 8              9, 8                     8
+   ============  ====================  =======================  ===========
+
+   With both changes the bench took 1076 s at tt_27C_1v80 (signoff sim), and 1013, 1296 and
+   1020 s at ss_m20C_1v70, ss_85C_1v70 and ff_85C_1v90 on the same models and netlist, with every
+   core of the machine busy. No transient took more than 242 s, and the span errors were those of
+   the separate runs (-0.084, -0.349, +0.215 and -0.080 LSB).
+
 Logic and trim
 --------------
 

@@ -17,7 +17,7 @@ natwakeflash is a 5-bit, 200 MS/s flash ADC hard macro on SKY130 for the return 
 
 The user guide, with ports, timing, power-down, the production trim and the main curves, is `doc/datasheet.rst`.
 
-Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. All figures were made by one whole `.ci/run` on a clean clone at commit 66682f2, which runs `signoff run signoff/natwakeflash.toml` and ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. The span rows come from `signoff sim signoff/natwakeflash.toml span` at each corner on the next commit, after the span bench began to read its trim levels in shorter runs; of its figures only the span error at ss_m20C_1v70 moved, from -0.339 to -0.349 LSB. The sine and sleep benches run the logic as kit cells (its synthesised netlist), every other transistor bench as RTL. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
+Every transistor figure below comes from nwf_comparator and nwf_bootstrap simulated from their extracted layouts (capacitance only) and the ladder, power-down block and clock generator from their schematics with estimated wire loads. All figures were made by one whole `.ci/run` on a clean clone at commit 66682f2, which runs `signoff run signoff/natwakeflash.toml` and ended SIGNOFF OPEN with only the rows of `signoff/pending` failing. The span rows come from `signoff sim signoff/natwakeflash.toml span` at each corner on the next commit, after the span bench began to read its trim levels in shorter runs; of its figures only the span error at ss_m20C_1v70 moved, from -0.339 to -0.349 LSB. The span bench has since become one ngspice session that starts the trim at the code the ladder's own taps predict, and gave the same trim codes and span errors (`signoff sim` at tt_27C_1v80, the same models and netlist outside it at the other corners). The sine and sleep benches run the logic as kit cells (its synthesised netlist), every other transistor bench as RTL. The model rows are from the model, whose parameters come from the model bench's own block runs on the extracted cells at each corner. The logic rows come from Icarus and from the stock OpenROAD flow. A row left blank at a corner is judged at the corners the specification names.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
