@@ -129,12 +129,11 @@ Performance
 
 Transistor figures come from the extracted comparator and bootstrapped switches with the ladder,
 power-down block and clock generator from their schematics, in one whole CI run on a clean clone
-at commit 66682f2 (``signoff run signoff/natwakeflash.toml``), except the span error after trim,
-from ``signoff sim`` of the span bench on the next commit, which reads the trim levels in shorter
-runs (only ss_m20C_1v70 moved, from -0.339 LSB). SNDR and power at tt_27C_1v80 and
+at commit 85074bf (``signoff run signoff/natwakeflash.toml``). SNDR and power at tt_27C_1v80 and
 the power-down current at ff_85C_1v90 run the logic as kit cells, its synthesised netlist; the
 other benches run it as RTL. Model figures come from the real-number model with parameters from
-its own block runs at each corner.
+its own block runs at each corner. The held-sample THD is read on 40 samples at exactly 95.0 MHz
+and is accurate to about 0.25 dB at ss_m20C_1v70 (reltol = 1e-4 against 2e-4 and 5e-5).
 
 .. list-table::
    :header-rows: 1
@@ -148,17 +147,17 @@ its own block runs at each corner.
      - Source
    * - Comparator offset sigma, 40 runs
      - at most 6 mV
-     - 4.33 mV
-     - 4.61 mV
-     - 4.82 mV
-     - 4.60 mV
+     - 4.55 mV
+     - 4.77 mV
+     - 5.18 mV
+     - 4.96 mV
      - extracted
-   * - Held-sample THD at 95.3 MHz
+   * - Held-sample THD at 95.0 MHz
      - -40 dBc or better
-     - -47.6 dBc
-     - -40.7 dBc
-     - -44.8 dBc
-     - -60.9 dBc
+     - -48.9 dBc
+     - -41.3 dBc
+     - -44.5 dBc
+     - -58.4 dBc
      - extracted
    * - Wake-up
      - at most 100 ns
@@ -169,8 +168,8 @@ its own block runs at each corner.
      - extracted
    * - Span error after trim, trim code
      - within 0.5 LSB
-     - -0.08 LSB, 8
-     - -0.35 LSB, 5
+     - -0.10 LSB, 8
+     - -0.36 LSB, 5
      - +0.22 LSB, 6
      - -0.08 LSB, 8
      - extracted
@@ -190,7 +189,7 @@ its own block runs at each corner.
      - extracted
    * - Power at 200 MS/s, references and logic included
      - at most 12 mW
-     - 8.84 mW
+     - 8.83 mW
      -
      -
      -
@@ -204,43 +203,43 @@ its own block runs at each corner.
      - extracted
    * - SNDR at 99.6 MHz after trim, worst of 16 dies at 6 mV offset sigma
      - at least 26 dB
-     - 26.92 dB
-     - 26.51 dB
-     - 26.70 dB
+     - 26.90 dB
+     - 26.57 dB
+     - 26.68 dB
      - 26.76 dB
      - model
    * - SFDR, same record
      -
-     - 39.3 dB
-     - 37.4 dB
-     - 38.2 dB
-     - 37.6 dB
+     - 39.2 dB
+     - 37.8 dB
+     - 38.3 dB
+     - 37.5 dB
      - model
    * - ENOB, same record
      -
      - 4.18
-     - 4.11
+     - 4.12
      - 4.14
      - 4.15
      - model
    * - Largest DNL and INL, code density
      -
+     - 0.99, 0.94 LSB
+     - 0.98, 0.93 LSB
      - 0.99, 0.92 LSB
-     - 0.99, 0.93 LSB
-     - 0.99, 0.92 LSB
-     - 0.97, 0.95 LSB
+     - 0.97, 0.94 LSB
      - model
    * - Dies within 0.5 LSB of span after trim, of 1000
      -
-     - 99.1%
-     - 98.9%
-     - 98.9%
+     - 99.0%
+     - 99.4%
+     - 99.0%
      - 98.6%
      - model
    * - Model against transistors, largest transition difference
      - at most 0.5 LSB
-     - 0.25 LSB
-     - 0.25 LSB
+     - 0.00 LSB
+     - 0.50 LSB
      - 0.50 LSB
      - 0.25 LSB
      - model and extracted
@@ -270,14 +269,14 @@ and the layouts by ``tools/render_layout.py``.
 Not met yet
 -----------
 
-* The net charge left on a hold node at the aperture is 5.6 to 10.2 fC against the 5 fC budget,
+* The net charge left on a hold node at the aperture is 5.6 to 12.7 fC against the 5 fC budget,
   because the switches' charge compensation tracks only near the typical corner.
-* The array's kick on the hold nodes is 4.4 to 5.0 mV against the 3 mV design target at the slow
-  and fast corners, and the held-sample THD misses the -46 dBc design target at the slow corners
-  while meeting the -40 dBc limit.
+* The array's kick on the hold nodes, read up to 0.3 ns after lat rises, is 3.3 to 9.2 mV against
+  the 3 mV design target, and the held-sample THD misses the -46 dBc design target at the slow
+  corners while meeting the -40 dBc limit.
 * The stretch targets are missed: wake-up within 50 ns at the slow corners and a latch time
-  constant of 25 ps (77.5 ps at tt_27C_1v80).
-* Power is 8.84 mW against the 8 mW design target (the 12 mW limit is met), because the clock
+  constant of 25 ps (77.3 ps at tt_27C_1v80).
+* Power is 8.83 mW against the 8 mW design target (the 12 mW limit is met), because the clock
   generator's drivers, sized for 60 ps edges at the slow corners, draw about 1 mW more than their
   budget.
 

@@ -262,6 +262,15 @@ Span bench parsing the core for every run
    core of the machine busy. No transient took more than 242 s, and the span errors were those of
    the separate runs (-0.084, -0.349, +0.215 and -0.080 LSB).
 
+Held THD inside the solver's error
+   At ss_m20C_1v70 the 128-sample thd record read -40.65 dBc against the -40 dBc limit, and the
+   same samples at reltol = 1e-4 moved by up to 5.0 mV, which is 0.77 dB of THD. The record is now
+   40 samples of exactly 95.0 MHz in two transients of one session. At reltol = 2e-4 it still
+   differed from reltol = 1e-4 by 0.25 dB at ss_m20C_1v70 and 0.89 dB at ff_85C_1v90, where the
+   distortion is lowest and the solver's own error weighs most (signoff sim of the thd bench at
+   each corner, extracted comparator and switch), so the deck runs at reltol = 1e-4, which cost
+   about 12% more time than 2e-4 with every core busy.
+
 Logic and trim
 --------------
 

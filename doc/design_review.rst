@@ -374,3 +374,227 @@ previous split gave the same codes and 8.8423 mW.
 The times are ngspice's own, its elapsed time for a run and its analysis time for a transient of
 the session, with every core of the machine busy. Parsing and subcircuit expansion took about 20 s
 a run, so most of the saving comes from the ten warm-up and trailing cycles that the six runs add.
+
+Accuracy of the 40-sample thd record
+------------------------------------
+
+The thd deck (40 samples at 95.0 MHz, two transients of one session) was run at each corner with
+``signoff sim signoff/natwakeflash.toml thd`` at three relative tolerances, on the extracted
+comparator (its dummies drawn as bare poly) and switch, at commit c39bb99. The runs at 2e-4 used
+the same circuit and control lines from the bench's earlier Python form, whose figures at 1e-4
+were identical to the deck's to every printed digit. CI runs the deck at reltol = 1e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - Figure
+     - reltol = 2e-4
+     - reltol = 1e-4 (CI)
+     - reltol = 5e-5
+   * - tt_27C_1v80
+     - thd_dbc, kick_mv
+     - -48.835 dBc, 3.338 mV
+     - -48.944 dBc, 3.329 mV
+     - -48.826 dBc, 3.366 mV
+   * - ss_m20C_1v70
+     - thd_dbc, kick_mv
+     - -41.043 dBc, 5.279 mV
+     - -41.294 dBc, 5.224 mV
+     - -41.078 dBc, 5.234 mV
+   * - ss_85C_1v70
+     - thd_dbc, kick_mv
+     - -44.442 dBc, 6.828 mV
+     - -44.466 dBc, 6.851 mV
+     - -44.543 dBc, 6.850 mV
+   * - ff_85C_1v90
+     - thd_dbc, kick_mv
+     - -57.546 dBc, 9.257 mV
+     - -58.438 dBc, 9.233 mV
+     - -58.437 dBc, 9.224 mV
+
+With every core busy, the runs at 1e-4 took 1230 to 1321 s, against 1206 to 1256 s at 2e-4 and
+1447 to 1543 s at 5e-5. The span search and the ramp were run once at ss_m20C_1v70 at the CI
+settings and at reltol = 1e-4 (``python3 tools/accuracy.py ramp0 ramp1 ramp2 search5:-14.8:14.8
+--corner ss_m20C_1v70``, same netlist, ramp at trim code 8, search at code 5). The search gave
+T1 -14.855 and -14.902 LSB and T31 +14.847 and +14.894 LSB, a span error of -0.298 and -0.205 LSB,
+so the span error is accurate to about 0.1 LSB there. The ramp had no missing code at either
+setting, and 4 of its 133 codes differ by one, each at a level within 0.25 LSB of a transition
+(T3, T25, T29 and T31 move by one ramp step).
+
+Review of the built macro
+-------------------------
+
+The built macro was reviewed once every binding row was met at the four corners, by reading its
+netlists, benches, model and measurements and by rerunning the thd, wake, model and ramp benches at
+their worst corners with diagnostic runs beside them. The plan as changed after it was reviewed
+once more by reading alone (findings P1 to P8). A finding marked *open* is not fixed yet and stands
+in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The slice and positions benches load the hold nodes with the other slices' preamps only, so
+       28 to 30 StrongARMs never fire there. Inside the whole extracted array, slice 31/1 reads
+       +14.72 mV at ss_m20C_1v70 against +6.27 mV on the light load, and the model's span is 0.36
+       to 0.48 LSB narrower than the transistors'.
+     - serious
+     - *Open.* The model's threshold runs move into the whole array, and the thd bench prints the
+       hold nodes' common-mode move over the kick window (cm_kick_mv, printed since the 40-sample
+       record).
+     - Not covered yet.
+   * - V2
+     - The ramp steps 0.25 LSB and places each transition midway, so model_error_lsb reads only
+       multiples of 0.25 LSB and 0.50 passes any true gap from 0.25 to 0.75 LSB.
+     - serious
+     - *Open.* Transitions of the model from a fine ramp, the transistors' refined where the coarse
+       grid cannot decide, and the figure printed as an upper bound.
+     - Not covered yet.
+   * - V3
+     - At ss_m20C_1v70 thd_dbc read -40.65 dBc against -40 dBc, and reltol = 1e-4 moved the
+       aperture by 12.4 ps and a fit to the same samples by 0.77 dB.
+     - serious
+     - The thd record is 40 samples at exactly 95.0 MHz, and the deck runs at reltol = 1e-4.
+       The same deck at reltol = 2e-4 and at reltol = 5e-5 gave thd_dbc within 0.12 dB of it at
+       tt_27C_1v80 and ss_85C_1v70, but 0.25 and 0.22 dB away at ss_m20C_1v70 (-41.04 and
+       -41.08 dBc against -41.29 dBc), and 2e-4 was 0.89 dB away at ff_85C_1v90, so the figure
+       is accurate to about 0.25 dB at ss_m20C_1v70, well inside its 1.0 dB margin there. kick_mv
+       moved by at most 0.06 mV.
+     - The thd bench at every corner. The settings are recorded in the table of the held THD's
+       accuracy below.
+   * - V4
+     - CI took 96 minutes on 8 cores and 511.5 core-minutes. The extracted nwf_comparator held 37
+       MOS against 29 in its schematic, 4 of them dummies with every pin on vssa, and two dummy
+       resistors with both ends on one net.
+     - serious
+     - The comparator's dummies are drawn as poly over no diffusion and as resistor bars without
+       the poly resistor marker, so they form no device, and the extracted cell holds 33 MOS
+       (its 4 two-finger input devices as 8). nwf_bootstrap has no dead device. The thd record,
+       the span trim with its search and the sine record each run as one ngspice session.
+     - signoff/nwf_comparator.toml and signoff/nwf_bootstrap.toml (DRC, LVS and the finger-drain
+       fault), and the CI log, which prints each bench's core-minutes and the total. The whole CI on a clean clone at
+       commit 85074bf took 58 minutes on 8 cores and printed 331.5 core-minutes of simulation,
+       against 96 minutes and 511.5 core-minutes at commit 66682f2. The plan's 30 minutes and
+       200 core-minutes stay open (ci_time).
+   * - V5
+     - The wake bench runs trim code 8 at every corner, not the code that each corner's trim picks.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V6
+     - The kick window ended at lat + 0.1 ns, but hp - hn peaks near lat + 0.3 ns (5.42 mV against
+       4.94 mV at ss_m20C_1v70).
+     - moderate
+     - kick_mv is the largest move of hp - hn from 0.15 ns before lat to 0.3 ns after it, read at
+       every timepoint in the window, not only at its ends.
+     - The thd bench at every corner (row kick), and the measurement's test of a bump that settles
+       back inside the window.
+   * - V7
+     - The datasheet's timing is the typical corner's.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V8
+     - comparator_decision.sp holds its inputs through ideal sources during the decision.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V9
+     - Every bench feeds the supplies ideally while vdda peaks at 17.8 mA, and the macro has no
+       decoupling of its own.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V10
+     - The estimated loads on the hold, pre and lat lines are capacitance alone, and thermb2 has
+       none.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V11
+     - The model's on-resistance comes from ideal 50 ps clocks and a fixed load, and its hold
+       capacitance is one mean value.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V12
+     - Four measurement functions accept input that should fail (a missing transition, a
+       non-integer code, a signal bin sharing a factor with the record length).
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - V13
+     - The model's SNDR is the lowest of 16 fixed seeds, while the lowest of 1024 dies at
+       ss_m20C_1v70 is 0.13 dB lower.
+     - moderate
+     - *Open.*
+     - Not covered yet.
+   * - P1
+     - A 40-sample record at tight settings as one run takes 15 to 19 minutes, and at N = 40 about
+       30% of any non-periodic numerical error lands in the six THD bins.
+     - serious
+     - Three warm-up cycles, and the record as two transients of 20 samples in one session, the
+       second with the sine's phase moved by alter. The tighter settings are shown at every
+       corner (see V3).
+     - The thd bench at every corner.
+   * - P2
+     - Two netlists draw the kit's mismatch in expansion order, so merging fingers or adding
+       slices gives different dies, and two 40-sample sigmas differ by about 16%.
+     - serious
+     - Fingers stay separate devices and only dead devices left the netlist. The extracted comparator without its
+       dead dummies draws different dies from the same seeds, so the 40-sample offset sigma
+       moved from 4.33, 4.61, 4.82 and 4.60 mV to 4.55, 4.77, 5.18 and 4.96 mV at tt_27C_1v80,
+       ss_m20C_1v70, ss_85C_1v70 and ff_85C_1v90 (CI at commits 66682f2 and 85074bf), within the
+       spread of about 16% between two 40-sample estimates. The dummies carried no current, and
+       the signal nets' capacitance to vssa changed by less than 0.3 fF.
+     - The slice bench at every corner (offset_sigma).
+   * - P3
+     - The cost cuts do not pay for whole-array threshold runs and a search of every transition.
+     - serious
+     - *Open.* The sine record runs in one session with the logic as kit cells, and the trim starts
+       from the code that the ladder's taps predict (see P6); the rest comes with V1 and V2.
+     - The CI log.
+   * - P4
+     - The ladder power-down fault patches only the schematic, so it escapes once nwf_powerdown is
+       drawn.
+     - serious
+     - *Open* until nwf_powerdown is drawn.
+     - Not covered yet.
+   * - P5
+     - The sleep bench takes the ladder's R and C written into the deck and averages from 5 time
+       constants, where 2.1 uA of the 9.65 uA is still drain current.
+     - serious
+     - *Open.*
+     - Not covered yet.
+   * - P6
+     - alterparam acts only after reset, so a trim run in one session could repeat its first code
+       unseen.
+     - moderate
+     - The span bench runs its trim passes and final search as transients of one ngspice session in
+       pipe mode, and changes only sources between them by alter (the trim sources themselves, the
+       pin sources and the search's sources), never a parameter. After each transient it prints
+       and checks the trim pins' levels and the pass's code. At tt_27C_1v80 every reading, code
+       and figure equalled those of separate runs. The trim starts at the code that the ladder's
+       own taps put nearest 30 LSB, which read one or two codes fewer at every corner and chose
+       the same code.
+     - The span bench at every corner, which prints each pass's code and trim pin levels.
+   * - P7
+     - Decoupling adds no modelled gate leakage, and 1 ohm with 1 nH resonates with Q of only 2.5
+       to 3.
+     - moderate
+     - *Open* until the decoupling and supply network are built.
+     - Not covered yet.
+   * - P8
+     - A 60 ps edge at every clock load, and the logic's 60 ps clock transition in its constraints,
+       contradict sizing each driver for its load.
+     - moderate
+     - *Open.*
+     - Not covered yet.

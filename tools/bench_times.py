@@ -7,6 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+SAMPLE = re.compile(r"_sample_\d+$")
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.MULTILINE)
 
 
@@ -38,7 +39,8 @@ def bench_runs(spec):
             if seconds is None:
                 continue
             parts = Path(root).relative_to(bench).parts
-            corner = parts[0] if parts else "-"
+            # count each mismatch sample as a run of its corner
+            corner = SAMPLE.sub("", parts[0]) if parts else "-"
             runs[(bench.name, corner)].append(("/".join(parts[1:]) or ".", seconds))
     return runs
 
