@@ -542,8 +542,9 @@ in the pending list.
        30% of any non-periodic numerical error lands in the six THD bins.
      - serious
      - Three warm-up cycles, and the record as two transients of 20 samples in one session, the
-       second with the sine's phase moved by alter. The tighter settings are shown at every
-       corner (see V3).
+       second with the sine's phase moved by alter. At tt_27C_1v80 the second transient's
+       waveform (8379 timepoints of hp, hn and lat) was identical to a fresh run of the same deck
+       with the sources at that phase. The tighter settings are shown at every corner (see V3).
      - The thd bench at every corner.
    * - P2
      - Two netlists draw the kit's mismatch in expansion order, so merging fingers or adding
