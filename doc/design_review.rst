@@ -419,7 +419,7 @@ With every core busy, the runs at 1e-4 took 1230 to 1321 s, against 1206 to 1256
 settings and at reltol = 1e-4 (``python3 tools/accuracy.py ramp0 ramp1 ramp2 search5:-14.8:14.8
 --corner ss_m20C_1v70``, same netlist, ramp at trim code 8, search at code 5). The search gave
 T1 -14.855 and -14.902 LSB and T31 +14.847 and +14.894 LSB, a span error of -0.298 and -0.205 LSB,
-so the span error is accurate to about 0.1 LSB there. The ramp had no missing code at either
+so the span error is accurate to about 0.1 LSB there. The search was run first as a deck of its own and again as a transient of the span bench's pipe session, with the same figures to every printed digit. The ramp had no missing code at either
 setting, and 4 of its 133 codes differ by one, each at a level within 0.25 LSB of a transition
 (T3, T25, T29 and T31 move by one ramp step).
 

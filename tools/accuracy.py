@@ -31,8 +31,9 @@ def piece_command(piece):
                 "print(json.dumps({'levels': [float(level) for level in part], 'codes': ramp.segment(first, part)}))\n")
     if piece.startswith("search"):
         code, first_guess, last_guess = piece[6:].split(":")
-        return ("import json, span\n"
-                f"first, last = span.search({int(code)}, {float(first_guess)}, {float(last_guess)})\n"
+        return ("import json, macro, span\n"
+                "with macro.Pipe('search', span.session_deck()) as pipe:\n"
+                f"    first, last = span.Session(pipe).search({int(code)}, {float(first_guess)}, {float(last_guess)})\n"
                 "print(json.dumps({'t1_lsb': first, 't31_lsb': last, 'span_error_lsb': last - first - 30}))\n")
     raise SystemExit(f"accuracy: unknown piece {piece}, expected rampN or searchCODE:T1:T31")
 
