@@ -46,7 +46,8 @@ Ports
    * - valid
      - output
      - CMOS
-     - high once codes are within 1 LSB of settled after a wake
+     - high from the 16th rising edge of clk after pd falls, or the 15th when pd falls while clk
+       is high
    * - vdda, vssa
      - supply
      - 1.7 to 1.9 V
@@ -76,7 +77,8 @@ Timing
    * - dout registered
      - next rising edge of clk, so the sample taken at edge n is on dout after edge n + 1
    * - valid after a wake
-     - at the 16th rising edge of clk after pd falls (WAKE_CYCLES = 13)
+     - at the 16th rising edge of clk after pd falls, or the 15th when pd falls while clk is high
+       (WAKE_CYCLES = 13)
 
 The logic runs on the clock that the macro's own clock generator gates with pd, so it sees the same
 clock edges as the comparators. Sample dout with a flip-flop on the rising edge of clk; the logic's
@@ -93,8 +95,18 @@ references once the ladder has drained, 0.026 uA of it the logic's leakage on vd
 
 When pd falls, the clock passes at once. The ladder recharges from refp through the trim
 resistors, and the boost capacitors charge on the first track phases. The logic leaves reset two
-clocks after pd falls and raises valid thirteen clocks later, one clock after the slowest corner's
-wake-up. Discard codes while valid is low.
+clocks after pd falls and raises valid thirteen clocks later, at the 16th rising edge of clk after
+pd falls, or the 15th when pd falls while clk is high. In that case the clock gate passes the rest
+of the high phase, and the logic counts it as a clock. With pd falling while clk is low, valid
+rises one clock after the slowest corner's wake-up (see Performance). Discard codes while valid is
+low.
+
+Hold pd high while the supplies and references come up, and for at least 1 us after they are up,
+so that the logic is reset and every tap starts from refn. The 1 us is twelve of the open ladder's
+drain time constants of about 81 ns, the estimate for taps of 3.7 pF in the second review of
+the plan (Design review, finding B4). valid counts clocks from the wake and does not detect
+settling, so after a shorter hold, or with pd low during power-up, it can rise on codes that have
+not settled.
 
 Production trim
 ---------------

@@ -599,3 +599,9 @@ in the pending list.
      - moderate
      - *Open.*
      - Not covered yet.
+   * - W1
+     - After the review, valid rose at the 15th rising edge of clk when pd fell while clk was high,
+       against the documented 16th.
+     - minor
+     - The documents give both edges.
+     - None. The wake bench releases pd while clk is low.

@@ -1,9 +1,11 @@
 // natwakeflash output logic
 `timescale 1ps / 1ps
 
-// valid rises at the (WAKE_CYCLES + 3)th rising clk edge after pd falls, one edge after the
-// slowest corner's wake-up in the wake bench (the 15th edge at ss_m20C_1v70, extracted
-// comparators and switches)
+// valid rises at the (WAKE_CYCLES + 3)th rising edge of the gated clock after pd falls. That is
+// the 16th rising edge of clk after pd falls, or the 15th when pd falls while clk is high, because
+// nwf_clkgen then raises the gated clock at once and the reset synchroniser counts that partial
+// cycle. With pd falling while clk is low, the 16th edge is one edge after the slowest corner's
+// wake-up in the wake bench (the 15th edge at ss_m20C_1v70, extracted comparators and switches).
 module nwf_logic #(
     parameter int WAKE_CYCLES = 13
 ) (

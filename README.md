@@ -43,8 +43,8 @@ The project's own rows hold the plan's budgets and the design targets of its rev
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v70 | ss_85C_1v70 | ff_85C_1v90 |
 |---|---|---|---|---|---|
-| valid_time (wake.valid_ns) | at most 100 ns | 76.3 ns | 76.3 ns | 76.3 ns | 76.3 ns |
-| valid_order (wake.valid_after_wake_ns) | at least 0 ns | 35.0 ns | 5.0 ns | 25.0 ns | 45.0 ns |
+| valid_time (wake.valid_ns), pd falling while clk is low | at most 100 ns | 76.3 ns | 76.3 ns | 76.3 ns | 76.3 ns |
+| valid_order (wake.valid_after_wake_ns), pd falling while clk is low | at least 0 ns | 35.0 ns | 5.0 ns | 25.0 ns | 45.0 ns |
 | switch_stress (switch.vstress_v) | at most 1.95 V | 1.912 V | 1.840 V | 1.785 V | 1.948 V |
 | switch_charge (switch.qnet_fc) | at most 5 fC | 7.24 fC, missed | 12.71 fC, missed | 10.81 fC, missed | 5.55 fC, missed |
 | kick (thd.kick_mv, to 0.3 ns after lat), design target | at most 3 mV | 3.33 mV, missed | 5.22 mV, missed | 6.85 mV, missed | 9.23 mV, missed |
@@ -70,7 +70,7 @@ The drawn cells pass their own sign-off (DRC in KLayout's deck and Magic's, LVS,
 | pd | input | CMOS, asynchronous | power-down while high, also resets the logic |
 | trim[3:0] | input | CMOS, static | span trim code, set in production |
 | dout[4:0] | output | CMOS | offset-binary code, registered on the rising edge of clk, one cycle of latency |
-| valid | output | CMOS | high a fixed number of clocks after a wake (the 16th rising edge of clk after pd falls) |
+| valid | output | CMOS | high a fixed number of clocks after a wake (the 16th rising edge of clk after pd falls, or the 15th when pd falls while clk is high) |
 | vdda, vssa | supply | 1.7 to 1.9 V | analog blocks and clock drivers |
 | vddd, vssd | supply | 1.7 to 1.9 V | logic |
 
